@@ -1,0 +1,173 @@
+# trim.tcl - the trim bench: the buffer's offset against trim code, in one ngspice session
+# (one mismatch sample), and the code that trims it.
+#
+# Usage: tclsh scripts/trim.tcl, from the project root, with the environment:
+#   SIGNOFF_HEADER   SPICE file included first (models, corner, seed, .temp, .param vdd)
+#   SIGNOFF_NETLIST  SPICE file of the leaf cells
+#   SIGNOFF_DIR      work folder: trim.sp and trim.log are written there
+#   SIGNOFF_VDD      supply (V): a trim pin at logic 1 is at this voltage, at 0 it is at 0 V
+#   SIGNOFF_CORNER, SIGNOFF_TEMP, SIGNOFF_SEED  named in the deck's title
+# and, optionally:
+#   TRIM_CODES    "lo hi": simulate the codes lo..hi only, for speed (default "-31 31", all
+#                 codes; the range must hold code 0)
+#   TRIM_NGSPICE  the simulator command, a Tcl list (default ngspice); run as
+#                 <command> -b trim.sp in SIGNOFF_DIR
+#   TRIM_FIXTURE  the circuit (default benches/trim_fixture.sp)
+#
+# The deck includes the header, the leaf cells, spice/ota4.spice and spice/refbuf.spice,
+# then the fixture: the circuit with the sources vinp (the input level), vts (pin
+# trim_sign) and vt4..vt0 (pins trim4..trim0, trim4 the MSB), and the nodes inp and out; no
+# .control and no .end. Code k is sign-magnitude: trim_sign = 1 for k < 0, trim4..trim0
+# carry |k|. For each input level and each code the deck alters the sources, solves the
+# operating point and echoes "TRIMRES <level> <code> <vos>", vos = v(out) - v(inp).
+#
+# Prints on stdout, one "name = number" a line:
+#   code        the code that minimises the worst |vos| over the levels (ties: the smaller
+#               |code|, then the positive one)
+#   vos_abs_mv  the worst |vos| at that code (mV)
+#   vos07_mv, vos09_mv, vos11_mv  vos at that code at 0.7, 0.9 and 1.1 V (mV)
+#   vos_raw_mv  vos at code 0, 0.9 V (mV)
+# A failed simulation (non-zero exit, a failure message in its output, a missing or
+# non-numeric result) is an error: a message on stderr, exit status 1.
+# Sourced, it defines namespace trim and runs nothing.
+
+namespace eval trim {
+    variable levels {0.7 0.9 1.1}
+    variable failure_re {(?i)no convergence|singular matrix|timestep too small|simulation\(s\) aborted|iteration limit reached|error}
+    variable number_re {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# The codes lo..hi of a range "lo hi".
+proc trim::codes {range} {
+    lassign $range lo hi
+    if {[llength $range] != 2 || ![string is integer -strict $lo] || ![string is integer -strict $hi]
+            || $lo < -31 || $lo > 0 || $hi < 0 || $hi > 31} {
+        error "TRIM_CODES is \"$range\", not \"lo hi\" with -31 <= lo <= 0 <= hi <= 31"
+    }
+    set codes {}
+    for {set k $lo} {$k <= $hi} {incr k} { lappend codes $k }
+    return $codes
+}
+
+# The trim pins' sources and voltages for code k: {vts v vt4 v ... vt0 v}.
+proc trim::pins {k vdd} {
+    set pins [list vts [expr {$k < 0 ? $vdd : 0}]]
+    foreach bit {4 3 2 1 0} {
+        lappend pins vt$bit [expr {(abs($k) >> $bit) & 1 ? $vdd : 0}]
+    }
+    return $pins
+}
+
+proc trim::deck {title includes fixture codes vdd} {
+    variable levels
+    set lines [list $title]
+    foreach path $includes { lappend lines ".include $path" }
+    lappend lines [string trimright $fixture] .control "set num_threads=1"
+    foreach level $levels {
+        foreach k $codes {
+            lappend lines "alter vinp dc = $level"
+            foreach {source v} [pins $k $vdd] { lappend lines "alter $source dc = $v" }
+            lappend lines op "let vos = v(out) - v(inp)" "echo \"TRIMRES $level $k \$&vos\""
+        }
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+# The simulator's output as a dict "level code" -> vos (V); an error if it reports a failure
+# or a result is not a number.
+proc trim::parse {log} {
+    variable failure_re
+    variable number_re
+    set table {}
+    foreach line [split $log \n] {
+        if {[regexp $failure_re $line]} { error "the simulator reports: [string trim $line]" }
+        if {[regexp {^\s*TRIMRES\s+(\S+)\s+(\S+)\s*(.*?)\s*$} $line -> level k vos]} {
+            if {![regexp $number_re $vos]} {
+                error "the result at $level V, code $k is not a number: \"$vos\""
+            }
+            dict set table "$level $k" $vos
+        }
+    }
+    return $table
+}
+
+# The code whose worst |vos| over the levels is least (ties: the smaller |code|, then the
+# positive one), as a dict {code k worst |vos| (V)}. table maps "level code" -> vos.
+proc trim::choose {table codes} {
+    variable levels
+    set best {}
+    foreach k $codes {
+        set worst 0.0
+        foreach level $levels {
+            if {![dict exists $table "$level $k"]} { error "no result at $level V, code $k" }
+            set worst [expr {max($worst, abs([dict get $table "$level $k"]))}]
+        }
+        if {$best eq "" || $worst < [dict get $best worst] || ($worst == [dict get $best worst]
+                && (abs($k) < abs([dict get $best code])
+                    || (abs($k) == abs([dict get $best code]) && $k > 0)))} {
+            set best [dict create code $k worst $worst]
+        }
+    }
+    return $best
+}
+
+proc trim::main {} {
+    global env
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists env($name)] || $env($name) eq ""} { error "$name is not set" }
+    }
+    set vdd $env(SIGNOFF_VDD)
+    if {![string is double -strict $vdd] || $vdd <= 0} { error "SIGNOFF_VDD is \"$vdd\", not a supply" }
+    set codes [codes [expr {[info exists env(TRIM_CODES)] ? $env(TRIM_CODES) : "-31 31"}]]
+    set fixture [expr {[info exists env(TRIM_FIXTURE)] ? $env(TRIM_FIXTURE) : "benches/trim_fixture.sp"}]
+    if {![file isfile $fixture]} { error "no fixture $fixture" }
+    set f [open $fixture]
+    set circuit [read $f]
+    close $f
+
+    set root [pwd]
+    set includes [list [file normalize $env(SIGNOFF_HEADER)] [file normalize $env(SIGNOFF_NETLIST)] \
+        [file join $root spice ota4.spice] [file join $root spice refbuf.spice]]
+    set title "silrefdrive trim bench: offset against trim code"
+    foreach {name label} {SIGNOFF_CORNER corner SIGNOFF_TEMP temp SIGNOFF_SEED seed} {
+        if {[info exists env($name)]} { append title ", $label $env($name)" }
+    }
+    set dir $env(SIGNOFF_DIR)
+    file mkdir $dir
+    set f [open [file join $dir trim.sp] w]
+    puts -nonewline $f [deck $title $includes $circuit $codes $vdd]
+    close $f
+
+    set sim [expr {[info exists env(TRIM_NGSPICE)] ? $env(TRIM_NGSPICE) : "ngspice"}]
+    cd $dir
+    # stdout and stderr apart: ngspice's notes (gmin stepping) on stderr would otherwise
+    # land inside the echoed result lines
+    if {[catch {exec {*}$sim -b trim.sp > trim.log 2> trim.err} msg]} {
+        error "the simulation failed ($msg); see [file join $dir trim.log] and trim.err"
+    }
+    set f [open trim.err]
+    set err [read $f]
+    close $f
+    set f [open trim.log]
+    set log [read $f]
+    close $f
+
+    parse $err
+    set table [parse $log]
+    set best [choose $table $codes]
+    set k [dict get $best code]
+    puts "code = $k"
+    puts [format "vos_abs_mv = %.5f" [expr {[dict get $best worst] * 1e3}]]
+    foreach level {0.7 0.9 1.1} name {vos07_mv vos09_mv vos11_mv} {
+        puts [format "%s = %.5f" $name [expr {[dict get $table "$level $k"] * 1e3}]]
+    }
+    puts [format "vos_raw_mv = %.5f" [expr {[dict get $table "0.9 0"] * 1e3}]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch trim::main msg]} {
+        puts stderr "trim: $msg"
+        exit 1
+    }
+}

@@ -1,0 +1,167 @@
+# test_trim.tcl - scripts/trim.tcl: the code search on known tables, and the bench run end to
+# end with tests/cases/fake_ngspice.tcl as the simulator.
+
+source [file join [file dirname [info script]] harness.tcl]
+source [file join $root scripts trim.tcl]
+
+set trim [file join $root scripts trim.tcl]
+set tclsh [info nameofexecutable]
+set all [trim::codes "-31 31"]
+
+# vos(level, k) = a(level) + k * lsb(level), a and lsb given at 0.7, 0.9 and 1.1 V.
+proc linear {a lsb codes} {
+    set table {}
+    foreach level {0.7 0.9 1.1} al $a ll $lsb {
+        foreach k $codes { dict set table "$level $k" [expr {$al + $k * $ll}] }
+    }
+    return $table
+}
+
+# The choice by brute force: every code's worst |vos|, sorted by worst, then |code|, then
+# positive first. Returns {code worst}.
+proc brute {table codes {levels {0.7 0.9 1.1}}} {
+    set rows [lmap k $codes {
+        list [tcl::mathfunc::max {*}[lmap l $levels { expr {abs([dict get $table "$l $k"])} }]] \
+            [expr {abs($k)}] [expr {$k < 0}] $k
+    }]
+    set first [lindex [lsort -real -index 0 [lsort -integer -index 1 \
+        [lsort -integer -index 2 $rows]]] 0]
+    list [lindex $first 3] [lindex $first 0]
+}
+
+proc near {x ref tol} { expr {[string is double -strict $x] && abs($x - $ref) <= $tol} }
+
+# ---- The search on known tables ------------------------------------------------------------
+
+set lsb [list [expr {0.394e-3 * 1.015}] 0.394e-3 [expr {0.394e-3 * 0.985}]]
+foreach {case a} {
+    plus {5.2e-3 5.0e-3 4.7e-3}
+    minus {-4.6e-3 -5.1e-3 -5.5e-3}
+} {
+    set table [linear $a $lsb $all]
+    lassign [brute $table $all] code worst
+    set got [trim::choose $table $all]
+    check choose_${case}_code {[dict get $got code] == $code} "code [dict get $got code], expected $code"
+    check choose_${case}_worst {[near [dict get $got worst] $worst 1e-12]} \
+        "worst [dict get $got worst], expected $worst"
+}
+
+# Offsets spread over the levels: the best code at 0.9 V alone is not the minimax code.
+set table [linear {6.0e-3 5.0e-3 3.0e-3} {0.394e-3 0.394e-3 0.394e-3} $all]
+lassign [brute $table $all] code worst
+lassign [brute $table $all 0.9] code09
+check spread_table_differs {$code != $code09} "minimax $code, 0.9 V alone $code09"
+check choose_minimax {[dict get [trim::choose $table $all] code] == $code} \
+    "code [dict get [trim::choose $table $all] code], minimax $code, 0.9 V alone $code09"
+
+# Ties: the smaller |code| wins, then the positive code (steps of 2^-10 V, exact in binary).
+set table [linear {-0.00244140625 -0.00244140625 -0.00244140625} \
+    {0.0009765625 0.0009765625 0.0009765625} $all]
+check tie_smaller_magnitude {[dict get [trim::choose $table $all] code] == 2}
+set table {}
+foreach level {0.7 0.9 1.1} {
+    foreach k $all { dict set table "$level $k" [expr {(abs($k) - 2) * 1e-3}] }
+}
+check tie_positive {[dict get [trim::choose $table $all] code] == 2}
+check_fails choose_missing_pair { trim::choose [dict remove $table "1.1 7"] $all }
+
+# ---- Pins, codes and the simulator's messages ----------------------------------------------
+
+check pins_minus5 {[trim::pins -5 1.8] eq {vts 1.8 vt4 0 vt3 0 vt2 1.8 vt1 0 vt0 1.8}} [trim::pins -5 1.8]
+check pins_plus18 {[trim::pins 18 1.62] eq {vts 0 vt4 1.62 vt3 0 vt2 0 vt1 1.62 vt0 0}} [trim::pins 18 1.62]
+check pins_zero {[trim::pins 0 1.8] eq {vts 0 vt4 0 vt3 0 vt2 0 vt1 0 vt0 0}} [trim::pins 0 1.8]
+check codes_all {[llength $all] == 63 && [lindex $all 0] == -31 && [lindex $all end] == 31}
+check_fails codes_without_zero { trim::codes "1 5" }
+check_fails codes_out_of_range { trim::codes "-40 3" }
+foreach message {
+    "Warning: No convergence in the operating point"
+    "singular matrix: check node out"
+    "doAnalyses: TRAN:  Timestep too small"
+    "Simulation(s) aborted"
+    "Iteration limit reached"
+    "Error on line 12"
+} {
+    check_fails parse_[lindex [split $message] end] { trim::parse "TRIMRES 0.9 0 1e-3\n$message\n" }
+}
+check parse_value {[dict get [trim::parse "x\n TRIMRES 0.7 -3 -1.5e-04 \n"] "0.7 -3"] == -1.5e-4}
+check_fails parse_not_a_number { trim::parse "TRIMRES 0.7 -3 \$&vos\n" }
+
+# ---- End to end, with the fake simulator ---------------------------------------------------
+
+unset -nocomplain env(TRIM_CODES) env(FAKE_MODE)
+set tmp [tmpdir]
+spit [file join $tmp header.spice] ".param vdd=1.8\n.temp 27\n"
+spit [file join $tmp cells.spice] "* leaf cells\n"
+array set env [list \
+    SIGNOFF_HEADER [file join $tmp header.spice] SIGNOFF_NETLIST [file join $tmp cells.spice] \
+    SIGNOFF_DIR [file join $tmp run] SIGNOFF_VDD 1.8 SIGNOFF_TEMP 27 SIGNOFF_CORNER tt \
+    SIGNOFF_SEED 1 TRIM_FIXTURE [file join $root tests cases trim_fixture.sp] \
+    TRIM_NGSPICE [list $tclsh [file join $root tests cases fake_ngspice.tcl]]]
+
+# Runs trim.tcl with the fake giving a + k * lsb; returns its figures, with its exit status
+# as rc and its stderr as err.
+proc trim_run {a lsb} {
+    set ::env(FAKE_OFFSET) $a
+    set ::env(FAKE_LSB) $lsb
+    set r [run $::tclsh $::trim]
+    set f [dict create code none vos_abs_mv none vos07_mv none vos09_mv none vos11_mv none vos_raw_mv none]
+    dict set f rc [dict get $r rc]
+    dict set f err [dict get $r err]
+    return [dict merge $f [figures [dict get $r out]]]
+}
+
+set a {5.2e-3 5.0e-3 4.7e-3}
+set table [linear $a $lsb $all]
+lassign [brute $table $all] code worst
+set f [trim_run $a $lsb]
+check e2e_runs {[dict get $f rc] == 0} [dict get $f err]
+check e2e_code {[dict get $f code] == $code} "code [dict get $f code], expected $code"
+check e2e_worst {[near [dict get $f vos_abs_mv] [expr {$worst * 1e3}] 1e-4]} \
+    "vos_abs_mv [dict get $f vos_abs_mv], expected [expr {$worst * 1e3}]"
+foreach level {0.7 0.9 1.1} name {vos07_mv vos09_mv vos11_mv} {
+    set want [expr {[dict get $table "$level $code"] * 1e3}]
+    check e2e_$name {[near [dict get $f $name] $want 1e-4]} "[dict get $f $name], expected $want"
+}
+check e2e_raw {[near [dict get $f vos_raw_mv] 5.0 1e-4]} "vos_raw_mv [dict get $f vos_raw_mv]"
+
+set deck [slurp [file join $tmp run trim.sp]]
+foreach {name include} [list \
+        header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
+        ota4 [file join $root spice ota4.spice] refbuf [file join $root spice refbuf.spice]] {
+    check deck_includes_$name {[string first ".include $include\n" $deck] >= 0} "no .include $include"
+}
+check deck_fixture {[string first [slurp $env(TRIM_FIXTURE)] $deck] >= 0}
+check deck_threads {[regexp -line {^set num_threads=1$} $deck]}
+check deck_all_points {[llength [regexp -all -inline -line {^op$} $deck]] == 189}
+check log_written {[file isfile [file join $tmp run trim.log]]}
+
+# The sign: k > 0 raises vos, so a negative offset is trimmed by a positive code.
+foreach {case a0 want} {negative -5e-3 13 positive 5e-3 -13} {
+    set f [trim_run [list $a0 $a0 $a0] {0.394e-3 0.394e-3 0.394e-3}]
+    check sign_${case}_offset {[dict get $f code] == $want} "code [dict get $f code], expected $want"
+    check sign_${case}_vos {[near [dict get $f vos09_mv] [expr {$a0 * 1e3 + $want * 0.394}] 1e-4]} \
+        "vos09_mv [dict get $f vos09_mv]"
+}
+
+# A narrowed range and another supply: the same choice from fewer points.
+set env(TRIM_CODES) "-20 3"
+set env(SIGNOFF_VDD) 1.62
+set f [trim_run {5.2e-3 5.0e-3 4.7e-3} $lsb]
+check narrowed_code {[dict get $f code] == $code} "code [dict get $f code], expected $code: [dict get $f err]"
+check narrowed_points {[llength [regexp -all -inline -line {^op$} [slurp [file join $tmp run trim.sp]]]] == 72}
+unset env(TRIM_CODES)
+set env(SIGNOFF_VDD) 1.8
+
+# Failed simulations.
+foreach mode {exit1 noconv error omit garble} {
+    set env(FAKE_MODE) $mode
+    check_fails sim_$mode { run_ok $tclsh $trim }
+}
+unset env(FAKE_MODE)
+set env(TRIM_NGSPICE) [file join $tmp no_such_simulator]
+check_fails sim_missing { run_ok $tclsh $trim }
+set env(TRIM_NGSPICE) [list $tclsh [file join $root tests cases fake_ngspice.tcl]]
+unset env(SIGNOFF_DIR)
+check_fails env_missing { run_ok $tclsh $trim }
+
+finish
