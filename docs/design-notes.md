@@ -37,14 +37,38 @@ or from the same decks run by hand on the same netlists.
    (Delta v ~ 2 n UT atanh(Delta I / 2I)) steepens with imbalance. Fix: ibt scaled to 0.85 uA
    and the PMOS reference made of 47 units against 46 on the NMOS side (the source side
    gave 1.5 % larger steps); at tt span 12.12 mV, largest step 0.398 mV (trimdac bench).
-8. **Gain-bandwidth at 12 nF below 0.6 MHz (open).** gbw_12n reads 0.47 MHz at tt with
-   pm_12n at 49 deg. Cause: the local loop's crossing at 12 nF (0.5 MHz) sits near the outer
-   loop's, so the outer loop's unity-gain frequency is pulled below gm1/(2 pi Cm) = 0.78 MHz.
-   Attempts (schematic, tt, Cm swept): Cm 11.3 pF gives 0.47 MHz and 49 deg; 9.2 pF gives
-   0.55 MHz and 47 deg; 7.7 pF gives 0.62 MHz and 44.5 deg. A faster local loop at 12 nF is
-   bounded by the local loop's gain margin at 400 pF (7.5 dB now). Listed in signoff/pending.
-9. **Offset samples latch (open).** 3 of 30 mismatch samples of the offset bench end with
-   out at the rail: the current balance at o3 carries a 27 uA standing current through the
-   small gmz/gmb mirror (W=4 and 3.2 at L=0.15), whose mismatch exceeds what gma's range can
-   absorb. Fix in hand: move the keep-alive current out of the mirrored path, or lengthen the
-   pair with a cascode at the zero node. Listed in signoff/pending.
+8. **Gain-bandwidth at 12 nF below 0.6 MHz (open).** gbw_12n reads 0.475 MHz at tt, 0.396
+   at ss_hot and 0.493 at ss_cold (0.628 at ff_cold), with pm_12n at 48.6 deg at tt. Cause:
+   the local Miller loop's crossing at 12 nF (about 0.5 MHz) lies near the outer loop's, so
+   the outer loop's unity-gain frequency falls below gm1/(2 pi Cm) = 0.78 MHz. The local
+   loop cannot be made faster at 12 nF without losing its margin at 400 pF, where its
+   crossing is about 30 times higher (above the active zero it falls as 1/f, so it scales as
+   1/C_L). Attempts recorded (schematic, tt, loop bench):
+   - Cm 11.3 pF: 0.47 MHz, pm_12n 49 deg (kept);
+   - Cm 9.2 pF: 0.55 MHz, 47 deg;
+   - Cm 7.7 pF: 0.62 MHz, 44.5 deg (pm_12n missed);
+   - larger lead of the active zero (Rz 330 kOhm, MZ/MB at L = 0.3 or 0.5): pm_12n up to
+     58 to 64 deg and gbw 0.55 to 0.6 MHz, but the local loop went unstable at 400 pF
+     (gain margin below 0 dB).
+   The parasitic poles that bound the local loop at 400 pF (measured stage by stage at
+   25 MHz: the floating class-AB coupling to MN's gate about -24 deg, the output node about
+   -20 deg, the top of the active zero's lead) have to move up before both rows can hold.
+9. **Mismatch samples latch (open).** 6 of 30 samples at tt and 7 of 30 at ff_cold end with
+   out at the rail; a power-up transient of such a sample ends there too, so it is a second
+   stable state, not an operating-point artefact. Cause: the o3 current balance subtracts
+   two large currents. The 24 uA keep-alive current in gmz (ib2) reaches o3 through the
+   small gmz/gmb mirror (W=4 and 3.2 at L=0.15, large mismatch and DIBL), while gma carries
+   only about a fifth of the balance; in a bad sample the keep-alive part alone matches the
+   o3 source less the floating current, and the state with gma cut off holds. Attempts
+   recorded (offset bench, 30 samples):
+   - gma at 2x and 3x width with gmb's ratio lowered: 1 to 3 of 30 still latch at tt;
+   - gmz/gmb at W=24/19.2 (L=0.15): none latch at tt, but the local loop's gain margin at
+     400 pF falls to 3.8 dB, and at ff_cold the balance fails outright;
+   - gmz/gmb at L=0.5 (with Rz and Cz rescaled): 1 of 30 at tt, 7 of 30 at ff_cold.
+   A fix by construction (an o3 source that tracks the keep-alive path) is the next step.
+10. **Systematic offset at the slow, cold corner.** startup reads 1.71 mV at ss_cold: the
+   buffer starts, but the o3 balance moves with the corner, o1 leaves d1, and the offset at
+   code 0 is 1.7 mV there. Same cause as item 9; listed.
+11. **Bias and tail margins at ss_cold.** bias_margin 0.042 V and stage1_margin 0.127 V at
+   ss_cold (vin 0.7 V, the tail). The first fix (cascode offsets 0.28 and 0.3 V, MPB2C at the
+   reference's density) holds at tt (0.167 V) but not at ss_cold; listed.
