@@ -12,7 +12,7 @@ is from an extracted layout or from the model: neither exists yet.
 | R3 | local Miller loop hidden inside T at inn; may pass w3 at 400 pF | loopl (loop broken at o1, inn AC-grounded) at 400 pF and 12 nF, rows loc_gm, loc_pm; closed-loop peaking row cl_peak from loop | loc_gm 6.7 dB at tt, 7.7 at ff_cold, missed at ss_cold (3.1) and ss_hot (3.4); loc_pm missed everywhere (8 to 20 deg); cl_peak met (at most 2.05 dB); listed |
 | R4 | v(out)/v(inn) has 180 deg at DC; PM off by 180 deg | tests/test_loop.tcl: known H(s) in both signs (wrong sign must fail), a conditionally stable loop (negative margin), four-stage shape | passing (part of the 181 script checks) |
 | R5 | worst corners for gain, w_o, GBW missing | signoff at four corners (tt, ss_cold, ss_hot, ff_cold) | run bench by bench at all four; crossings not run yet (listed under crossings) |
-| R6 | default tolerances far coarser than the 10 uV band | settle deck sets reltol 1e-6, vntol 1e-7, chgtol 1e-18, 10 ns maximum step; tests/test_settle.tcl on resolution and known answers | script tests passing; tests/test_settle_deck.tcl runs the deck on the buffer (tt, 12 nF, 0.7 V): ts 3.4703 us at reltol 1e-6 and at 1e-7 (change under 2 %), resting output flat to under 1 uV (0.000 uV read) |
+| R6 | default tolerances far coarser than the 10 uV band | settle deck sets reltol 1e-6, vntol 1e-7, chgtol 1e-18, 10 ns maximum step; tests/test_settle.tcl (known answers) and tests/test_settle_deck.tcl (the deck on the buffer) | script tests passing; tests/test_settle_deck.tcl runs the deck on the buffer (tt, 12 nF, 0.7 V): ts 3.4703 us at reltol 1e-6 and at 1e-7 (change under 2 %), resting output flat to under 1 uV (0.000 uV read) |
 | R7 | trim weight moves over 0.7-1.1 V; trim at 0.9 V alone misses | trim bench: scripts/trim.tcl searches all 63 codes at 0.7, 0.9 and 1.1 V in one session per sample; tests/test_trim.tcl (minimax vs 0.9 V-only table) | tests passing; offset_trim at tt: 0.307 mV worst over the 24 samples that do not latch; the 6 latched samples fail (listed) |
 | R8 | LSB window 0.387-0.400 mV; sign asymmetry; carry DNL | trimdac at tt (all 63 codes) | met: span 12.14 mV, largest step 0.398 mV; the step over the seeds is not run yet (listed) |
 | R9 | stacked cascodes collapse at ss_cold; iref pin too high | blocks/bias at every corner (rows iref_headroom, bias_margin); iref fed through a real PMOS mirror in every bench | iref headroom met everywhere (0.59 V at ss_cold); bias margin 0.167 V at tt, missed at ss_cold (0.042 V) and ss_hot (0.112 V), listed |
