@@ -44,50 +44,33 @@
 set min_rows 20      ;# fewer rows than this is not a sweep of the bench
 set sign_tol 5.0     ;# deg: largest |phase| at the lowest frequency
 set span_min 10.0    ;# the sweep must end at least this factor above the last unity crossing
-set number_re {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 set pi [expr {acos(-1.0)}]
 
 proc fail {msg} {
     puts stderr "loop: $msg"
     exit 1
 }
+source [file join [file dirname [info script]] wrdata.tcl]
 
 # Reads the sweep; returns the list of frequencies and, for each name in vectors, the list of
 # its complex values as {re im} pairs.
 proc read_sweep {path vectors} {
-    if {![file isfile $path]} { fail "no sweep file $path" }
-    set f [open $path]
-    set lines [split [read $f] \n]
-    close $f
-    set header {}
+    set sweep [wrdata_read $path]
+    set header [dict get $sweep header]
+    set fcol [lsearch -exact $header frequency]
+    if {$fcol < 0} { fail "$path: no column frequency in the header" }
+    set cols {}
+    foreach v $vectors {
+        set idx [lsearch -all -exact $header [string tolower $v]]
+        if {![llength $idx]} { fail "$path: no column $v in the header" }
+        if {[llength $idx] != 2 || [lindex $idx 1] != [lindex $idx 0] + 1} {
+            fail "$path: $v is not one complex vector (two neighbouring columns)"
+        }
+        lappend cols $idx
+        set data($v) {}
+    }
     set freq {}
-    set lineno 0
-    foreach line $lines {
-        incr lineno
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} continue
-        if {![llength $header]} {
-            set header [lmap name $fields { string tolower $name }]
-            set fcol [lsearch -exact $header frequency]
-            if {$fcol < 0} { fail "$path: no column frequency in the header" }
-            set cols {}
-            foreach v $vectors {
-                set idx [lsearch -all -exact $header [string tolower $v]]
-                if {![llength $idx]} { fail "$path: no column $v in the header" }
-                if {[llength $idx] != 2 || [lindex $idx 1] != [lindex $idx 0] + 1} {
-                    fail "$path: $v is not one complex vector (two neighbouring columns)"
-                }
-                lappend cols $idx
-                set data($v) {}
-            }
-            continue
-        }
-        if {[llength $fields] != [llength $header]} {
-            fail "$path:$lineno: [llength $fields] fields, the header names [llength $header]"
-        }
-        foreach x $fields {
-            if {![regexp $::number_re $x]} { fail "$path:$lineno: not a number: $x" }
-        }
+    foreach fields [dict get $sweep rows] lineno [dict get $sweep linenos] {
         set fi [lindex $fields $fcol]
         if {$fi <= 0} { fail "$path:$lineno: frequency $fi is not positive" }
         if {[llength $freq] && $fi <= [lindex $freq end]} {
@@ -99,7 +82,6 @@ proc read_sweep {path vectors} {
             lappend data($v) [list [lindex $fields $re] [lindex $fields $im]]
         }
     }
-    if {![llength $header]} { fail "$path: empty file" }
     if {[llength $freq] < $::min_rows} {
         fail "$path: [llength $freq] rows, fewer than $::min_rows"
     }

@@ -29,40 +29,23 @@
 
 set guard 0.1e-6   ;# an edge's window ends this long before the next edge
 set min_rows 100   ;# fewer rows than this is not a transient of the bench
-set number_re {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
 proc fail {msg} {
     puts stderr "settle: $msg"
     exit 1
 }
+source [file join [file dirname [info script]] wrdata.tcl]
 
 # Reads the waveform; returns the lists of time, v(inp) and v(out).
 proc read_wave {path} {
-    if {![file isfile $path]} { fail "no waveform file $path" }
-    set f [open $path]
-    set lines [split [read $f] \n]
-    close $f
-    set header {}
+    set wave [wrdata_read $path]
+    set header [dict get $wave header]
+    foreach name {time v(inp) v(out)} {
+        dict set col $name [lsearch -exact $header $name]
+        if {[dict get $col $name] < 0} { fail "$path: no column $name in the header" }
+    }
     set t {}; set vin {}; set vout {}
-    set lineno 0
-    foreach line $lines {
-        incr lineno
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} continue
-        if {![llength $header]} {
-            set header [lmap name $fields { string tolower $name }]
-            foreach name {time v(inp) v(out)} {
-                dict set col $name [lsearch -exact $header $name]
-                if {[dict get $col $name] < 0} { fail "$path: no column $name in the header" }
-            }
-            continue
-        }
-        if {[llength $fields] != [llength $header]} {
-            fail "$path:$lineno: [llength $fields] fields, the header names [llength $header]"
-        }
-        foreach x $fields {
-            if {![regexp $::number_re $x]} { fail "$path:$lineno: not a number: $x" }
-        }
+    foreach fields [dict get $wave rows] lineno [dict get $wave linenos] {
         set ti [lindex $fields [dict get $col time]]
         if {[llength $t] && $ti <= [lindex $t end]} {
             fail "$path:$lineno: time $ti does not increase"
