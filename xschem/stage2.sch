@@ -168,3 +168,76 @@ m=1
 value=3f}
 C {devices/lab_pin.sym} 1200 110 0 0 {name=l16 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 1200 210 0 0 {name=l17 sig_type=std_logic lab=vss}
+T {gma floor servo (anti-latch, slow, one-sided):
+MS  pfet_01v8_lvt W=1 L=2: 1/32 of MA at its length and density;
+copies MA's current (0.18 uA at nominal) onto node q
+MQ  nfet_01v8 W=0.42 L=12: ~0.15 uA floor reference; gate on zg
+(DC equal to the zero node) so its gate is not on the zero node
+MR  pfet_01v8_lvt W=2 L=4: off (q at vdd) while MA carries more
+than ~5 uA; below that it feeds o2, taking chain current off MO,
+so no state with MA cut off can hold o3 down (without it 6 of 30
+mismatch samples at tt latched with out at the rail)
+CQ  4 x (25 um x 25 um) MIM, ~5 pF: servo crossover near 40 kHz,
+far below the loop's crossover, so the AC path is unchanged} 680 120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -120 0 0 {name=MS
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 -150 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 700 -120 0 0 {name=l102 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 740 -90 0 1 {name=l103 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 740 -120 0 1 {name=l104 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 720 20 0 0 {name=MQ
+L=12
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 -10 0 1 {name=l105 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 700 20 0 0 {name=l106 sig_type=std_logic lab=zg}
+C {devices/lab_pin.sym} 740 50 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 740 20 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -120 0 0 {name=MR
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 940 -150 0 1 {name=l109 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 900 -120 0 0 {name=l110 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 940 -90 0 1 {name=l111 sig_type=std_logic lab=o2}
+C {devices/lab_pin.sym} 940 -120 0 1 {name=l112 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 30 0 0 {name=CQ
+model=cap_mim_m3_1
+W=25
+L=25
+MF=4
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l113 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 920 60 0 1 {name=l114 sig_type=std_logic lab=vdd}

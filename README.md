@@ -40,22 +40,26 @@ rows of the specification; "missed" rows stand in `signoff/pending` with their f
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| settle_tt / settle: ts, 10 mV step, worst of loads, levels, edges | <= 6 us | 3.47 | 2.49 | 3.40 | 2.58 | settle |
-| pm_12n: phase margin at 12 nF | >= 45 deg | 48.6 | 61.6 | 54.8 | 47.2 | loop |
-| gm_400p: gain margin at 400 pF | >= 10 dB | 16.7 | 15.4 | 17.2 | 15.9 | loop |
-| gbw_12n: unity-gain frequency at 12 nF | >= 0.6 MHz | 0.475 (missed) | 0.493 (missed) | 0.396 (missed) | 0.628 | loop |
+| settle_tt / settle: ts of a 10 mV step, worst of loads, levels, edges | <= 6 us | 3.44 | 2.52 | 3.40 | 2.56 | settle |
+| pm_12n: phase margin at 12 nF | >= 45 deg | 49.0 | 61.9 | 55.1 | 47.7 | loop |
+| gm_400p: gain margin at 400 pF | >= 10 dB | 16.5 | 15.2 | 16.9 | 15.7 | loop |
+| gbw_12n: unity-gain frequency at 12 nF | >= 0.6 MHz | 0.475 (missed) | 0.494 (missed) | 0.396 (missed) | 0.629 | loop |
 | adc: DC open-loop gain | >= 90 dB | 95.7 | 102.0 | 95.9 | 97.3 | loop |
-| pm_range (400 pF, 2.2 nF) | >= 45 deg | 74.5 | 80.6 | 77.9 | 74.0 | loop |
-| gm_range (2.2 nF, 12 nF) | >= 10 dB | 19.5 | 20.1 | 21.7 | 17.9 | loop |
-| pm_15n (stretch) | >= 40 deg | 45.2 | 58.4 | 51.3 | 43.7 | loop |
-| idd: supply current | <= 300 uA | 199.9 | 184.5 | 206.4 | 199.3 | iq |
-| offset_raw: offset at code 0, 30 samples | +-12 mV | 6 of 30 latch (missed); others -3.6..+3.3 | -5.1..+2.0 | -4.5..+2.8 | 7 of 30 latch (missed) | offset |
-| offset_trim: after trim, worst of 0.7/0.9/1.1 V, 30 samples | <= 0.4 mV | 0.307 on 24 samples; 6 latch (missed) | not run by hand | not run by hand | not run by hand | trim |
-| trim_span / trim_step | >= 12 mV / <= 0.4 mV | 12.14 / 0.398 | tt only | tt only | tt only | trimdac |
-| startup: error 200 us after the supply ramp | <= 1 mV | 0.026 | 1.71 (missed) | 0.969 | 0.073 | powerup |
+| pm_range (400 pF, 2.2 nF) | >= 45 deg | 74.7 | 80.8 | 78.1 | 74.2 | loop |
+| gm_range (2.2 nF, 12 nF) | >= 10 dB | 19.4 | 20.0 | 21.6 | 17.8 | loop |
+| pm_15n (stretch) | >= 40 deg | 45.6 | 58.8 | 51.7 | 44.2 | loop |
+| idd: supply current (row at tt) | <= 300 uA | 200.0 | 184.7 | 206.5 | 199.4 | iq |
+| offset_raw: offset at code 0, 30 samples | +-12 mV | -3.3..+3.4 | -4.8..+2.8 | -4.2..+3.4 | -3.3..+3.6 | offset |
+| offset_trim: after trim, worst of 0.7/0.9/1.1 V, 30 samples | <= 0.4 mV | 0.264 | TRIM_SS_COLD | TRIM_SS_HOT | TRIM_FF_COLD | trim |
+| trim_span / trim_step (rows at tt) | >= 12 mV / <= 0.4 mV | 12.14 / 0.398 |  |  |  | trimdac |
+| startup: error 200 us after the supply ramp (code 0) | <= 1 mV | 0.026 | 1.71 (missed) | 0.969 | 0.073 | powerup |
 | psrr at 100 kHz, 400 pF (stretch) | >= 40 dB | 14.1 (missed) | 14.8 (missed) | 12.8 (missed) | 16.4 (missed) | psrr |
-| loc_gm: local loop gain margin at 400 pF (project) | >= 6 dB | 6.7 | 3.1 (missed) | 3.4 (missed) | 7.7 | loopl |
-| cl_peak: closed-loop peaking (project) | <= 3 dB | 1.88 | 0.62 | 1.12 | 2.05 | loop |
+| loc_gm: local loop gain margin at 400 pF (project) | >= 6 dB | 6.5 | 3.0 (missed) | 3.3 (missed) | 7.5 | loopl |
+| loc_pm: local loop phase margin at 400 pF (project) | >= 30 deg | 18.9 (missed) | 8.1 (missed) | 10.5 (missed) | 19.8 (missed) | loopl |
+| cl_peak: closed-loop peaking (project) | <= 3 dB | 1.82 | 0.60 | 1.09 | 1.98 | loop |
+
+The supply current, the trim's span and step and settle_tt are rows at tt alone; their other
+columns are printed for information.
 
 ## Set-up and use
 

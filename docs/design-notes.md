@@ -11,8 +11,10 @@ or from the same decks run by hand on the same netlists.
 2. **Self-cascoded mirrors had no margin.** Cascode and mirror device sharing one gate
    (W ratio alone) left MN1 and MP1 with 0.03 to 0.05 V of Vds above Vdsat. Cause: the margin
    is only the threshold difference of the two devices. Fix: a res_high_po in series with the
-   reference (20 kOhm NMOS, 40 kOhm PMOS) lifts the cascode gates 0.2 V above the mirror
-   gates; margins rose to 0.15 V and more at tt.
+   reference lifts the cascode gates above the mirror gates: first 0.2 V (20 and 40 kOhm),
+   then 0.28 V (RN, L=27) and 0.3 V (RP, L=65) after the bias bench read 0.014 V at MPB2,
+   whose narrow cascode sat at a higher density than the reference's (now MPB2C W=21 at the
+   reference's density). The bias bench reads 0.167 V at tt; ss_cold is still short (item 11).
 3. **The loop latched at the first operating point.** out and o1 went to vdd: the current
    balance at o3 (stage-3 mirror pull against the cascoded PMOS source less the class-AB
    floating current) could not be met by any current of gma. Fix: the o3 source (M3D/M3DC)
@@ -38,7 +40,7 @@ or from the same decks run by hand on the same netlists.
    and the PMOS reference made of 47 units against 46 on the NMOS side (the source side
    gave 1.5 % larger steps); at tt span 12.12 mV, largest step 0.398 mV (trimdac bench).
 8. **Gain-bandwidth at 12 nF below 0.6 MHz (open).** gbw_12n reads 0.475 MHz at tt, 0.396
-   at ss_hot and 0.493 at ss_cold (0.628 at ff_cold), with pm_12n at 48.6 deg at tt. Cause:
+   at ss_hot and 0.494 at ss_cold (0.629 at ff_cold), with pm_12n at 49.0 deg at tt. Cause:
    the local Miller loop's crossing at 12 nF (about 0.5 MHz) lies near the outer loop's, so
    the outer loop's unity-gain frequency falls below gm1/(2 pi Cm) = 0.78 MHz. The local
    loop cannot be made faster at 12 nF without losing its margin at 400 pF, where its
@@ -53,22 +55,30 @@ or from the same decks run by hand on the same netlists.
    The parasitic poles that bound the local loop at 400 pF (measured stage by stage at
    25 MHz: the floating class-AB coupling to MN's gate about -24 deg, the output node about
    -20 deg, the top of the active zero's lead) have to move up before both rows can hold.
-9. **Mismatch samples latch (open).** 6 of 30 samples at tt and 7 of 30 at ff_cold end with
-   out at the rail; a power-up transient of such a sample ends there too, so it is a second
-   stable state, not an operating-point artefact. Cause: the o3 current balance subtracts
-   two large currents. The 24 uA keep-alive current in gmz (ib2) reaches o3 through the
-   small gmz/gmb mirror (W=4 and 3.2 at L=0.15, large mismatch and DIBL), while gma carries
-   only about a fifth of the balance; in a bad sample the keep-alive part alone matches the
-   o3 source less the floating current, and the state with gma cut off holds. Attempts
-   recorded (offset bench, 30 samples):
-   - gma at 2x and 3x width with gmb's ratio lowered: 1 to 3 of 30 still latch at tt;
-   - gmz/gmb at W=24/19.2 (L=0.15): none latch at tt, but the local loop's gain margin at
-     400 pF falls to 3.8 dB, and at ff_cold the balance fails outright;
-   - gmz/gmb at L=0.5 (with Rz and Cz rescaled): 1 of 30 at tt, 7 of 30 at ff_cold.
-   A fix by construction (an o3 source that tracks the keep-alive path) is the next step.
-10. **Systematic offset at the slow, cold corner.** startup reads 1.71 mV at ss_cold: the
-   buffer starts, but the o3 balance moves with the corner, o1 leaves d1, and the offset at
-   code 0 is 1.7 mV there. Same cause as item 9; listed.
+9. **Mismatch samples latched (fixed).** 6 of 30 samples at tt and 7 of 30 at ff_cold
+   ended with out at the rail; a power-up transient of such a sample ended there too, so it
+   was a second stable state, not an operating-point artefact. Cause: the o3 current balance
+   subtracts two large currents. The 24 uA keep-alive current in gmz (ib2) reaches o3
+   through the small gmz/gmb mirror (W=4 and 3.2 at L=0.15), whose ratio spreads by about
+   21 % (one sigma, measured over the 30 tt samples); gma carries only about a fifth of the
+   balance, so in a bad sample the keep-alive part alone matched the o3 source less the
+   floating current, and the state with gma cut off held. Attempts that only added margin:
+   - gma at 2x and 3x width with gmb's ratio lowered: 1 to 3 of 30 still latched at tt;
+   - gmz/gmb at W=24/19.2 (L=0.15): none latched at tt, but the local loop's gain margin at
+     400 pF fell to 3.8 dB, and at ff_cold the balance failed outright;
+   - gmz/gmb at L=0.5 (Rz and Cz rescaled): 1 of 30 at tt, 7 of 30 at ff_cold.
+   Fix by construction: a slow, one-sided gma floor servo in stage2. MS (1/32 of MA) copies
+   gma's current onto node q against a 0.15 uA reference (MQ); while gma carries more than
+   about 5 uA, q sits at vdd and MR is off; below that MR feeds o2, taking chain current off
+   MO, so no state with gma cut off can hold o3 down. CQ (about 5 pF) puts the servo's
+   crossover near 40 kHz, far below the loop's, and the AC figures moved by under 0.5 dB
+   and 0.5 deg. Now (offset bench, 30 samples): none latch at any of the four corners;
+   offset before trim within -4.8 to +3.6 mV.
+10. **Systematic offset at the slow, cold corner (open).** startup reads 1.71 mV at ss_cold:
+   the buffer starts, but the o3 balance moves with the corner, o1 leaves d1, and the offset
+   at code 0 is 1.7 mV there (the powerup bench runs at code 0). The balance subtracts
+   currents of different device types (the keep-alive path against the o3 source and the
+   floating current); listed.
 11. **Bias and tail margins at ss_cold.** bias_margin 0.042 V and stage1_margin 0.127 V at
    ss_cold (vin 0.7 V, the tail). The first fix (cascode offsets 0.28 and 0.3 V, MPB2C at the
    reference's density) holds at tt (0.167 V) but not at ss_cold; listed.

@@ -7,15 +7,15 @@ is from an extracted layout or from the model: neither exists yet.
 
 | # | finding (short) | run or test | result now |
 |---|---|---|---|
-| R1 | 10 mV edge into 12 nF needs ~0.5-1 mA; Mf alone slews | settle at 12 nF, both edges, both levels, four corners; the deck prints the output devices' peak and floor currents (rows ab_floor, ab_floor_n) | met at tt: ts_us 3.47 (worst, 12 nF, 0.7 V); MP peak 314 uA, MN peak 433 uA, floors 21 and 14 uA; settle met at every corner (worst 3.40 us at ss_hot); floors missed at ss_cold (1.1 and 3.6 uA), listed |
-| R2 | f_o = 2 x GBW with f_z1 = 3 x GBW gives Q = 1.5, PM ~44 deg | loop at 12 nF, four corners; hand check in docs/design-notes.md (items 4, 5, 8) and doc/design_review.rst (case 1) | pm_12n met at every corner: 48.6 deg at tt, 47.2 at ff_cold, 54.8 at ss_hot, 61.6 at ss_cold; f_o, f_z1 and Q from the model bench are not run (model not built) |
-| R3 | local Miller loop hidden inside T at inn; may pass w3 at 400 pF | loopl (loop broken at o1, inn AC-grounded) at 400 pF and 12 nF, rows loc_gm, loc_pm; closed-loop peaking row cl_peak from loop | loc_gm 6.7 dB at tt, 7.7 at ff_cold, missed at ss_cold (3.1) and ss_hot (3.4); loc_pm missed everywhere (8 to 20 deg); cl_peak met (at most 2.05 dB); listed |
-| R4 | v(out)/v(inn) has 180 deg at DC; PM off by 180 deg | tests/test_loop.tcl: known H(s) in both signs (wrong sign must fail), a conditionally stable loop (negative margin), four-stage shape | passing (part of the 181 script checks) |
-| R5 | worst corners for gain, w_o, GBW missing | signoff at four corners (tt, ss_cold, ss_hot, ff_cold) | run bench by bench at all four; crossings not run yet (listed under crossings) |
-| R6 | default tolerances far coarser than the 10 uV band | settle deck sets reltol 1e-6, vntol 1e-7, chgtol 1e-18, 10 ns maximum step; tests/test_settle.tcl (known answers) and tests/test_settle_deck.tcl (the deck on the buffer) | script tests passing; tests/test_settle_deck.tcl runs the deck on the buffer (tt, 12 nF, 0.7 V): ts 3.4703 us at reltol 1e-6 and at 1e-7 (change under 2 %), resting output flat to under 1 uV (0.000 uV read) |
-| R7 | trim weight moves over 0.7-1.1 V; trim at 0.9 V alone misses | trim bench: scripts/trim.tcl searches all 63 codes at 0.7, 0.9 and 1.1 V in one session per sample; tests/test_trim.tcl (minimax vs 0.9 V-only table) | tests passing; offset_trim at tt: 0.307 mV worst over the 24 samples that do not latch; the 6 latched samples fail (listed) |
+| R1 | 10 mV edge into 12 nF needs ~0.5-1 mA; Mf alone slews | settle at 12 nF, both edges, both levels, four corners; the deck prints the output devices' peak and floor currents (rows ab_floor, ab_floor_n) | settle met at every corner: ts_us 3.44 at tt (worst: 12 nF, 0.7 V), 3.40 at ss_hot, 2.56 at ff_cold, 2.52 at ss_cold; at tt MP peaks at 314 uA and MN at 433 uA, floors 21 and 14 uA; floors missed at ss_cold (1.1 and 3.6 uA), listed |
+| R2 | f_o = 2 x GBW with f_z1 = 3 x GBW gives Q = 1.5, PM ~44 deg | loop at 12 nF, four corners; hand check in docs/design-notes.md (items 4, 5, 8) and doc/design_review.rst (case 1) | pm_12n met at every corner: 49.0 deg at tt, 47.7 at ff_cold, 55.1 at ss_hot, 61.9 at ss_cold; f_o, f_z1 and Q from the model bench are not run (model not built) |
+| R3 | local Miller loop hidden inside T at inn; may pass w3 at 400 pF | loopl (loop broken at o1, inn AC-grounded) at 400 pF and 12 nF, rows loc_gm, loc_pm; closed-loop peaking row cl_peak from loop | loc_gm 6.5 dB at tt, 7.5 at ff_cold, missed at ss_cold (3.0) and ss_hot (3.3); loc_pm missed everywhere (8 to 20 deg); cl_peak met (at most 1.98 dB); listed |
+| R4 | v(out)/v(inn) has 180 deg at DC; PM off by 180 deg | tests/test_loop.tcl: known H(s) in both signs (wrong sign must fail), a conditionally stable loop (negative margin), four-stage shape | passing |
+| R5 | worst corners for gain, w_o, GBW missing | signoff at four corners (tt, ss_cold, ss_hot, ff_cold) | every bench run at all four; crossings not run yet (listed under crossings) |
+| R6 | default tolerances far coarser than the 10 uV band | settle deck sets reltol 1e-6, vntol 1e-7, chgtol 1e-18, 10 ns maximum step; tests/test_settle.tcl (known answers) and tests/test_settle_deck.tcl (the deck on the buffer) | passing: ts 3.4703 us at reltol 1e-6 and at 1e-7 (tt, 12 nF, 0.7 V), resting output flat to under 1 uV (0.000 uV read) |
+| R7 | trim weight moves over 0.7-1.1 V; trim at 0.9 V alone misses | trim bench: scripts/trim.tcl searches all 63 codes at 0.7, 0.9 and 1.1 V in one session per sample; tests/test_trim.tcl (minimax against a 0.9 V-only table) | tests passing; offset_trim met at tt: 0.264 mV worst of 30 samples; other corners: see README |
 | R8 | LSB window 0.387-0.400 mV; sign asymmetry; carry DNL | trimdac at tt (all 63 codes) | met: span 12.14 mV, largest step 0.398 mV; the step over the seeds is not run yet (listed) |
-| R9 | stacked cascodes collapse at ss_cold; iref pin too high | blocks/bias at every corner (rows iref_headroom, bias_margin); iref fed through a real PMOS mirror in every bench | iref headroom met everywhere (0.59 V at ss_cold); bias margin 0.167 V at tt, missed at ss_cold (0.042 V) and ss_hot (0.112 V), listed |
+| R9 | stacked cascodes collapse at ss_cold; iref pin too high | blocks/bias at every corner (rows iref_headroom, bias_margin); iref fed through a real PMOS mirror in every bench | iref headroom met everywhere (0.59 V at ss_cold); bias margin 0.167 V at tt, 0.170 at ff_cold, missed at ss_cold (0.042 V) and ss_hot (0.112 V), listed |
 | R10 | stage-1 margins at ss_cold with N-P skew | blocks/stage1 at every corner (row stage1_margin) | 0.171 V at tt; missed at ss_cold (0.127 V, the tail at vin 0.7 V), listed; sf and fs crossings not run yet |
 | R11 | CI time | the CI log's time per bench | recorded in this table after the CI run: see "CI times" below |
 
