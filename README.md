@@ -50,7 +50,7 @@ rows of the specification; "missed" rows stand in `signoff/pending` with their f
 | pm_15n (stretch) | >= 40 deg | 45.6 | 58.8 | 51.7 | 44.2 | loop |
 | idd: supply current (row at tt) | <= 300 uA | 200.0 | 184.7 | 206.5 | 199.4 | iq |
 | offset_raw: offset at code 0, 30 samples | +-12 mV | -3.3..+3.4 | -4.8..+2.8 | -4.2..+3.4 | -3.3..+3.6 | offset |
-| offset_trim: after trim, worst of 0.7/0.9/1.1 V, 30 samples | <= 0.4 mV | 0.264 | TRIM_SS_COLD | TRIM_SS_HOT | TRIM_FF_COLD | trim |
+| offset_trim: after trim, worst of 0.7/0.9/1.1 V, 30 samples | <= 0.4 mV | 0.264 | 0.388 | 0.288 | 0.330 | trim |
 | trim_span / trim_step (rows at tt) | >= 12 mV / <= 0.4 mV | 12.14 / 0.398 |  |  |  | trimdac |
 | startup: error 200 us after the supply ramp (code 0) | <= 1 mV | 0.026 | 1.71 (missed) | 0.969 | 0.073 | powerup |
 | psrr at 100 kHz, 400 pF (stretch) | >= 40 dB | 14.1 (missed) | 14.8 (missed) | 12.8 (missed) | 16.4 (missed) | psrr |

@@ -13,7 +13,7 @@ is from an extracted layout or from the model: neither exists yet.
 | R4 | v(out)/v(inn) has 180 deg at DC; PM off by 180 deg | tests/test_loop.tcl: known H(s) in both signs (wrong sign must fail), a conditionally stable loop (negative margin), four-stage shape | passing |
 | R5 | worst corners for gain, w_o, GBW missing | signoff at four corners (tt, ss_cold, ss_hot, ff_cold) | every bench run at all four; crossings not run yet (listed under crossings) |
 | R6 | default tolerances far coarser than the 10 uV band | settle deck sets reltol 1e-6, vntol 1e-7, chgtol 1e-18, 10 ns maximum step; tests/test_settle.tcl (known answers) and tests/test_settle_deck.tcl (the deck on the buffer) | passing: ts 3.4703 us at reltol 1e-6 and at 1e-7 (tt, 12 nF, 0.7 V), resting output flat to under 1 uV (0.000 uV read) |
-| R7 | trim weight moves over 0.7-1.1 V; trim at 0.9 V alone misses | trim bench: scripts/trim.tcl searches all 63 codes at 0.7, 0.9 and 1.1 V in one session per sample; tests/test_trim.tcl (minimax against a 0.9 V-only table) | tests passing; offset_trim met at tt: 0.264 mV worst of 30 samples; other corners: see README |
+| R7 | trim weight moves over 0.7-1.1 V; trim at 0.9 V alone misses | trim bench: scripts/trim.tcl searches all 63 codes at 0.7, 0.9 and 1.1 V in one session per sample; tests/test_trim.tcl (minimax against a 0.9 V-only table) | tests passing; offset_trim met at every corner: worst of 30 samples 0.264 mV at tt, 0.388 at ss_cold, 0.288 at ss_hot, 0.330 at ff_cold |
 | R8 | LSB window 0.387-0.400 mV; sign asymmetry; carry DNL | trimdac at tt (all 63 codes) | met: span 12.14 mV, largest step 0.398 mV; the step over the seeds is not run yet (listed) |
 | R9 | stacked cascodes collapse at ss_cold; iref pin too high | blocks/bias at every corner (rows iref_headroom, bias_margin); iref fed through a real PMOS mirror in every bench | iref headroom met everywhere (0.59 V at ss_cold); bias margin 0.167 V at tt, 0.170 at ff_cold, missed at ss_cold (0.042 V) and ss_hot (0.112 V), listed |
 | R10 | stage-1 margins at ss_cold with N-P skew | blocks/stage1 at every corner (row stage1_margin) | 0.171 V at tt; missed at ss_cold (0.127 V, the tail at vin 0.7 V), listed; sf and fs crossings not run yet |
