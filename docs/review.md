@@ -17,8 +17,31 @@ is from an extracted layout or from the model: neither exists yet.
 | R8 | LSB window 0.387-0.400 mV; sign asymmetry; carry DNL | trimdac at tt (all 63 codes) | met: span 12.14 mV, largest step 0.398 mV; the step over the seeds is not run yet (listed) |
 | R9 | stacked cascodes collapse at ss_cold; iref pin too high | blocks/bias at every corner (rows iref_headroom, bias_margin); iref fed through a real PMOS mirror in every bench | iref headroom met everywhere (0.59 V at ss_cold); bias margin 0.167 V at tt, 0.170 at ff_cold, missed at ss_cold (0.042 V) and ss_hot (0.112 V), listed |
 | R10 | stage-1 margins at ss_cold with N-P skew | blocks/stage1 at every corner (row stage1_margin) | 0.171 V at tt; missed at ss_cold (0.127 V, the tail at vin 0.7 V), listed; sf and fs crossings not run yet |
-| R11 | CI time | the CI log's time per bench | recorded in this table after the CI run: see "CI times" below |
+| R11 | CI time | the CI log's time per bench | 181 s for the whole of make test on 8 cores; per bench below ("CI times") |
 
 ## CI times
 
-CI_TIMES
+One clean-clone run of `.ci/run` (CI=true, an empty HOME, ../shared beside the clone) on this
+machine (8 cores): `make test` took 181 s in all, of which the script tests (including the
+settle deck's resolution test, about 20 s) and the netlists took about 25 s and `signoff run`
+the rest (its spec check: 156 s). Per bench, from the run folders that signoff left in
+build/signoff/refbuf/spec (each run's seconds = its last file's time less its deck's time;
+span = first start to last end):
+
+| bench | runs | summed run time (s) | span (s) |
+|---|---|---|---|
+| loop | 32 | 38 | 153 |
+| loopl | 8 | 6 | 1 |
+| settle | 16 | 49 | 8 |
+| offset | 30 (tt, mismatch) | 20 | 4 |
+| trim | 30 (tt, mismatch) | 1045 | 141 |
+| trimdac | 1 | 11 | 11 |
+| iq | 2 | 6 | 3 |
+| powerup | 16 | 48 | 20 |
+| psrr | 8 | 5 | 1 |
+| bias (block) | 8 | 5 | 1 |
+| stage1 (block) | 8 | 5 | 1 |
+
+The trim bench dominates (about 35 s of simulation a sample: 189 operating points in one
+session); all benches together come to about 21 CPU-minutes, against the plan's 15-minute
+budget on 8 cores for the wall time.
