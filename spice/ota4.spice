@@ -3,7 +3,7 @@
 *   -> stage3 (o2 -> o3 non-inverting) -> stage4 class AB (o3 -> out inverts), Mf on o1.
 *   Cm from out to o1 is negative (pole-splitting) feedback because o1 -> out inverts.
 * Ports: vdd vss inp inn out ib1 ib2 ib3 ib4 ibt trim_sign trim4 trim3 trim2 trim1 trim0
-*   ib1, ib2, ibt: currents sourced by the bias cell into this core (5, 27, 0.85 uA)
+*   ib1, ib2, ibt: currents sourced by the bias cell into this core (5, 24, 0.85 uA nominal)
 *   ib3, ib4: currents sunk by the bias cell from this core (4, 2 uA)
 .subckt ota4 vdd vss inp inn out ib1 ib2 ib3 ib4 ibt trim_sign trim4 trim3 trim2 trim1 trim0
 x1 vdd vss inp inn o1 ib1 stage1
