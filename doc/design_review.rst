@@ -11,8 +11,11 @@ Held. Above the active zero, the local Miller loop (Cm around stages 2 to 4) fal
 with a crossing that scales as 1/C_L, so from 12 nF to 400 pF its crossing moves about
 30 times; with the outer loop's unity-gain frequency near 0.5 to 0.8 MHz the local loop must
 stay stable up to 20 to 40 MHz at 400 pF, far above the plan's w3 of 36 MHz less its other
-parasitic poles. A linear model of the plan's targets (GBW 1.2 MHz, f_o 4.8 MHz, f_z1 3 MHz)
-confirmed a local crossing above 100 MHz at 400 pF.
+parasitic poles. Worked by hand from the plan's targets (GBW 1.2 MHz, f_o 4.8 MHz at 12 nF,
+f_z1 3 MHz): the crossing near f_o^2 / f_z1 is about 8 MHz at 12 nF and, with f_o^2 thirty
+times larger, about 230 MHz at 400 pF. The first transistor circuits showed the same limit:
+their local loop crossed at 10 to 20 MHz at 400 pF and lost its phase there (loopl bench,
+schematic, tt).
 
 What the design does: the local loop is measured on its own (bench ``loopl``, broken at the
 forward inputs on o1, inn AC-grounded) at 400 pF and 12 nF, and kept as the project rows
