@@ -20,8 +20,8 @@ set cm_ny 2
 set stages_n {
     {MZ nfet_01v8 4 0.5 1 z zg vss}
     {MB nfet_01v8 4 0.5 1 o2 z vss}
-    {M3B nfet_01v8 1 1 1 n3 n3 vss}
-    {M3C nfet_01v8 1 1 1 o3 n3 vss}
+    {M3B nfet_01v8 2.25 1.5 1 n3 n3 vss}
+    {M3C nfet_01v8 2.25 1.5 1 o3 n3 vss}
     {RZ res 0.35 10 7 zg z}
     {CZ mim 7 7 1 zg vss}
     {C3 mim 2 2 1 o3 vss}
@@ -29,12 +29,12 @@ set stages_n {
 set stages_p {
     {MA pfet_01v8_lvt 20 1 8 z o1 vdd}
     {MO pfet_01v8_lvt 4 0.5 1 o2 o2 vdd}
-    {M3A pfet_01v8_lvt 4 0.5 1 n3 o2 vdd}
+    {M3A pfet_01v8_lvt 6 0.5 1 n3 o2 vdd}
     {MRP pfet_01v8_lvt 2 4 1 ibr ibr vdd}
-    {M3P pfet_01v8_lvt 8 4 1 o3 ibr vdd}
+    {M3P pfet_01v8_lvt 12 4 1 o3 ibr vdd}
 }
 set output_n {
-    {MN nfet_01v8_lvt 12 0.15 4 out o3 vss}
+    {MN nfet_01v8 12 0.15 4 out o3 vss}
 }
 set output_p {
     {MF pfet_01v8_lvt 80 0.5 8 out o1 vdd}

@@ -12,7 +12,7 @@ C {devices/opin.sym} -560 -180 0 0 {name=p4 lab=o3}
 C {devices/iopin.sym} -560 -140 0 0 {name=p5 lab=ibr}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -120 0 0 {name=M3A
 L=0.5
-W=4
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -29,8 +29,8 @@ C {devices/lab_pin.sym} 20 -90 0 1 {name=l2 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} -20 -120 0 0 {name=l3 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=M3B
-L=1
-W=1
+L=1.5
+W=2.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -47,8 +47,8 @@ C {devices/lab_pin.sym} 20 110 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 80 0 0 {name=l7 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 240 80 0 0 {name=M3C
-L=1
-W=1
+L=1.5
+W=2.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -64,9 +64,9 @@ C {devices/lab_pin.sym} 260 50 0 1 {name=l9 sig_type=std_logic lab=o3}
 C {devices/lab_pin.sym} 260 110 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 80 0 0 {name=l11 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 260 80 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {M3A pfet_01v8_lvt W=4 L=0.5: 1:1 with MO
-M3B, M3C nfet_01v8 W=1 L=1: 1:1 mirror to o3
-small gates keep n3 fast; L=1 for ro at o3} -320 140 0 0 0.25 0.25 {}
+T {M3A pfet_01v8_lvt W=6 L=0.5: 1.5 x MO, to match M3P
+M3B, M3C nfet_01v8 W=2.25 L=1.5: 1:1 mirror to o3;
+L=1.5 for ro at o3, where L=1 lost 6 dB at ff_hot} -320 140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -120 0 0 {name=MRP
 L=4
 W=2
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 460 -120 0 0 {name=l15 sig_type=std_logic lab=ibr}
 C {devices/lab_pin.sym} 500 -120 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -120 0 0 {name=M3P
 L=4
-W=8
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -106,8 +106,8 @@ C {devices/lab_pin.sym} 740 -120 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {MRP pfet_01v8_lvt W=2 L=4: replica diode, fed by ibr
 (half the stage-1 tail current, from the bias cell);
 its gate is not d1, which carries the input signal
-M3P pfet_01v8_lvt W=8 L=4: pull-up, 4 x the replica,
-equal to gma's current when o1 = d1; long L for ro} 540 -230 0 0 0.25 0.25 {}
+M3P pfet_01v8_lvt W=12 L=4: pull-up, 6 x the replica,
+1.5 x gma's current when o1 = d1, as M3A; long L for ro} 540 -230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 80 0 0 {name=C3
 model=cap_mim_m3_1
 W=2

@@ -8,13 +8,13 @@ cl out lx 400p
 rl lx 0 0.05
 
 .control
-save v(out) v(xdut.xo.o1) v(xdut.xo.x1.d1) @m.xdut.xo.x2.xma.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xo.x4.xmf.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xo.x4.xmn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xo.x1.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(out) v(xdut.xo.o1) v(xdut.xo.x1.d1) @m.xdut.xo.x2.xma.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xo.x4.xmf.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xo.x4.xmn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xo.x1.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 5n 30u
 
 * read at rest, the last 5 us
 meas tran ima avg @m.xdut.xo.x2.xma.msky130_fd_pr__pfet_01v8_lvt[id] from=25u to=30u
 meas tran imf avg @m.xdut.xo.x4.xmf.msky130_fd_pr__pfet_01v8_lvt[id] from=25u to=30u
-meas tran imn avg @m.xdut.xo.x4.xmn.msky130_fd_pr__nfet_01v8_lvt[id] from=25u to=30u
+meas tran imn avg @m.xdut.xo.x4.xmn.msky130_fd_pr__nfet_01v8[id] from=25u to=30u
 meas tran iload avg @m.xdut.xo.x1.xm4.msky130_fd_pr__pfet_01v8_lvt[id] from=25u to=30u
 meas tran vo1 avg v(xdut.xo.o1) from=25u to=30u
 meas tran vd1 avg v(xdut.xo.x1.d1) from=25u to=30u

@@ -12,12 +12,12 @@ rl lx 0 0.05
 .options reltol=1e-6 vntol=1e-7 chgtol=1e-18
 
 .control
-save v(out) @m.xdut.xo.x4.xmf.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xo.x4.xmn.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(out) @m.xdut.xo.x4.xmf.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xo.x4.xmn.msky130_fd_pr__nfet_01v8[id]
 tran 2n 33.2u 0 10n
 
 * peak each way, and the idle device's floor during the edges
 let imf = abs(@m.xdut.xo.x4.xmf.msky130_fd_pr__pfet_01v8_lvt[id])
-let imn = abs(@m.xdut.xo.x4.xmn.msky130_fd_pr__nfet_01v8_lvt[id])
+let imn = abs(@m.xdut.xo.x4.xmn.msky130_fd_pr__nfet_01v8[id])
 meas tran mf_peak max imf from=2.9u to=33u
 meas tran mn_peak max imn from=2.9u to=33u
 meas tran mf_floor min imf from=2.9u to=33u

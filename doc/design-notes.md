@@ -185,3 +185,17 @@ the leaves with the sizes named in the entry).
    solution with the zero on its bound and the bench failed. Fix: the band ends at -230 deg
    or -40 dB, where the in-range solution is the best at every corner; hs_fz1 prints the Rz
    Cz value and fz1_fit_khz the fitted one.
+
+## The fifth corner
+
+21. **Stage 3 and MN lost their gain at ff_hot (fixed).** At ff, 85 C and 1.62 V the outer
+   loop's gain margin at 12 nF fell below 10 dB. Taken stage by stage (loop and chain benches,
+   schematic, ff_hot): MN (nfet_01v8_lvt, L=0.15) had gm/gds of 9.3, and with its low Vt o3
+   rested at 0.50 V, which left the stage-3 sink M3C (W=1 L=1) 0.3 V of Vds and a gds of
+   1.37 uS; stage 4's gain read 17.1 dB. Fix: MN on regular Vt (same W, L, nf), so o3 rests
+   at 0.66 V at ff_hot and M3C keeps its headroom; M3B and M3C at W=2.25 L=1.5 for ro at o3;
+   M3A and M3P at 1.5 x their former width so the stage-3 current follows. The schematic then
+   reads adc 97.8 dB, pm_12n 54.7 deg and gm 15.0 dB at ff_hot (loop bench, schematic). The
+   core drawn with the former script gives 50.1 deg and 11.2 dB there (loop bench,
+   extracted): the drawing costs about 4 dB of gain margin at ff_hot, which the redrawn core
+   has to win back.
