@@ -1,81 +1,81 @@
-# ota4 core layout, drawn with Magic's sky130 device generators and explicit wires
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota4.tcl
+# ota4 core, drawn with Magic's sky130 device generators; sizes come from build/netlist
 
-# Sizes (um)
-set pair_w 60
-set pair_l 2
-set load_w 16
-set load_l 2
-set tail_w 32
-set tail_l 2
-set unit_w 0.5
-set unit_l 8
-set cm_w 27
-set cm_l 27
+# Cm units in columns and rows
 set cm_nx 3
 set cm_ny 2
 
-# Stages 2 to 4 as in their schematics: {name type w l nf drain gate source};
-# resistors {name res w l stripes a b}; capacitors {name mim w l 1 top bottom}
-set stages_n {
-    {MZ nfet_01v8 4 0.5 1 z zg vss}
-    {MB nfet_01v8 4 0.5 1 o2 z vss}
-    {M3B nfet_01v8 2.25 1.5 1 n3 n3 vss}
-    {M3C nfet_01v8 2.25 1.5 1 o3 n3 vss}
-    {RZ res 0.35 10 7 zg z}
-    {CZ mim 7 7 1 zg vss}
-    {C3 mim 2 2 1 o3 vss}
-}
-set stages_p {
-    {MA pfet_01v8_lvt 20 1 8 z o1 vdd}
-    {MO pfet_01v8_lvt 4 0.5 1 o2 o2 vdd}
-    {M3A pfet_01v8_lvt 6 0.5 1 n3 o2 vdd}
-    {MRP pfet_01v8_lvt 2 4 1 ibr ibr vdd}
-    {M3P pfet_01v8_lvt 12 4 1 o3 ibr vdd}
-}
-set output_n {
-    {MN nfet_01v8 12 0.15 4 out o3 vss}
-}
-set output_p {
-    {MF pfet_01v8_lvt 80 0.5 8 out o1 vdd}
-}
-
-# Grid and shapes
-proc grid {v} {
-    return [expr {round($v * 200.0) / 200.0}]
+# Schematic sizes
+proc read_cell {cell} {
+    set f [open build/netlist/$cell.spice]
+    set text [string map {"\n+" " "} [read $f]]
+    close $f
+    set devices {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^x(\S+)\s+(.*)$} $line -> name rest]} { continue }
+        set nodes {}
+        set params {}
+        foreach word [regexp -all -inline {\S+} $rest] {
+            if {[regexp {^(\w+)=([-0-9.e]+)$} $word -> key value]} {
+                dict set params [string tolower $key] $value
+            } elseif {![dict size $params]} {
+                lappend nodes $word
+            }
+        }
+        dict set params model [string map {sky130_fd_pr__ {}} [lindex $nodes end]]
+        dict set params nodes [lrange $nodes 0 end-1]
+        dict set devices $name $params
+    }
+    return $devices
 }
 
-proc um {v} {
-    return "[format %.3f [grid $v]]um"
+foreach cell {stage1 trim stage2 stage3 stage4} {
+    set netlist($cell) [read_cell $cell]
 }
 
-proc setbox {x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+proc size {cell name key} {
+    return [dict get $::netlist($cell) $name $key]
 }
+
+proc count {cell pattern} {
+    set total 0
+    dict for {name params} $::netlist($cell) {
+        if {[string match $pattern $name]} { incr total [dict get $params m] }
+    }
+    return $total
+}
+
+set f [open spice/ota4.spice]
+regexp -line {^XCM\s.*\sW=(\S+)\s+L=(\S+)} [read $f] -> cm_w cm_l
+close $f
+
+# Shapes
+proc um {v} { format %.3fum [expr {round($v * 200.0) / 200.0}] }
 
 proc rect {layer x1 y1 x2 y2} {
-    setbox $x1 $y1 $x2 $y2
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
 proc hwire {layer y x1 x2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+    rect $layer [expr {min($x1, $x2) - $w / 2}] [expr {$y - $w / 2}] [expr {max($x1, $x2) + $w / 2}] [expr {$y + $w / 2}]
 }
 
 proc vwire {layer x y1 y2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+    rect $layer [expr {$x - $w / 2}] [expr {min($y1, $y2) - $w / 2}] [expr {$x + $w / 2}] [expr {max($y1, $y2) + $w / 2}]
 }
 
-# Vias from the kit's own drawing procedures, centred on (x, y)
+# Vias from the kit's own procedures, which draw as many cuts as the box holds
 proc via {level x y {w 0} {h 0}} {
-    set least [dict get {1 0.26 2 0.28 3 0.32} $level]
-    set w [expr {max($w, $least)}]
-    set h [expr {max($h, $least)}]
-    setbox [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+    set least [dict get {1 0.26 2 0.28 3 0.32 4 1.18} $level]
+    set w [expr {max($w, $least) / 2}]
+    set h [expr {max($h, $least) / 2}]
+    box values [um [expr {$x - $w}]] [um [expr {$y - $h}]] [um [expr {$x + $w}]] [um [expr {$y + $h}]]
     sky130::via${level}_draw
+}
+
+proc stack {x y} {
+    foreach level {1 2 3} { via $level $x $y }
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -84,32 +84,22 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Labels inside a block, only for checking that block alone
-set block_pins 0
-proc block_pin {args} {
-    if {$::block_pins} {
-        pin {*}$args
-    }
-}
-
-# Devices: one generated cell per parameter set, placed by its centre
-proc device {type args} {
-    global devcache
-    set key "$type $args"
-    if {![info exists devcache($key)]} {
-        set devcache($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args guard 0]
-    }
-    return $devcache($key)
-}
-
-proc place {cell x y} {
+proc place {cell x y {turn {}}} {
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
+    getcell $cell {*}$turn child 0 0 parent [um $x] [um $y]
 }
 
-# Finger geometry of a placed MOS instance, kept by name
-# (x, y) is the centre of the diffusion. The generator centres its bounding box instead,
-# which differs from it when only one gate contact is drawn.
+proc device {type args} {
+    global cache
+    set key "$type $args"
+    if {![info exists cache($key)]} {
+        set cache($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args guard 0]
+    }
+    return $cache($key)
+}
+
+# MOS fingers: (x, y) is the centre of the diffusion, which the generator does not keep
+# when only one row of gate contacts is drawn
 proc mos {name type w l nf x y args} {
     global dev
     set options [dict merge {topc 1 botc 1} $args]
@@ -118,382 +108,366 @@ proc mos {name type w l nf x y args} {
     foreach side {topc botc} {
         lappend ends [expr {$w / 2.0 + ([dict get $options $side] ? $reach + 0.165 : 0.13)}]
     }
-    set shift [expr {([lindex $ends 0] - [lindex $ends 1]) / 2.0}]
-    place [device $type w $w l $l nf $nf {*}$args] $x [expr {$y + $shift}]
+    place [device $type w $w l $l nf $nf {*}$args] $x [expr {$y + ([lindex $ends 0] - [lindex $ends 1]) / 2.0}]
     set dev($name) [dict create type $type w $w l $l nf $nf x $x y $y]
 }
 
-# Finger pitch; the kit stretches it for gates under 0.185 um when there are several fingers
-proc pitch {l nf} {
-    return [expr {($nf > 1 ? max($l, 0.185) : $l) + 0.29}]
-}
-
-proc mos_width {l nf} {
-    return [expr {$nf * [pitch $l $nf] + 0.29}]
-}
+# Short gates in a multi-finger device are stretched apart by the kit
+proc pitch {l nf} { expr {($nf > 1 ? max($l, 0.19) : $l) + 0.29} }
+proc mos_width {l nf} { expr {$nf * [pitch $l $nf] + 0.29} }
 
 proc col_x {name k} {
-    global dev
-    dict with dev($name) {}
+    dict with ::dev($name) {}
     return [expr {$x + ($k - $nf / 2.0) * [pitch $l $nf]}]
 }
 
 proc finger_x {name i} {
-    global dev
-    dict with dev($name) {}
+    dict with ::dev($name) {}
     return [expr {$x + ($i - ($nf - 1) / 2.0) * [pitch $l $nf]}]
 }
 
 proc gate_y {name side} {
-    global dev
-    dict with dev($name) {}
+    dict with ::dev($name) {}
     set reach [expr {$w / 2.0 + ([string match p* $type] ? 0.32 : 0.275)}]
     return [expr {$side eq "top" ? $y + $reach : $y - $reach}]
 }
 
-# Column k (m1) to an m2 track at yt, with an m1 stub when the track lies off the diffusion
-proc tap_col {name k yt} {
-    global dev
-    dict with dev($name) {}
+# Column k to height yt, with an m1 stub when yt lies off the diffusion
+proc tap_col {name k yt {level 1}} {
+    dict with ::dev($name) {}
     set xc [col_x $name $k]
-    set inner [expr {$w / 2.0 - 0.13}]
-    if {abs($yt - $y) > $inner} {
-        vwire m1 $xc $y $yt 0.23
-    }
-    via 1 $xc $yt
+    if {abs($yt - $y) > $w / 2.0 - 0.13} { vwire m1 $xc $y $yt 0.23 }
+    if {$level} { via 1 $xc $yt }
 }
 
-proc tap_drains {name yt} {
-    global dev
-    for {set k 0} {$k <= [dict get $dev($name) nf]} {incr k 2} {
-        tap_col $name $k $yt
-    }
-}
-
-proc tap_sources {name yt} {
-    global dev
-    for {set k 1} {$k <= [dict get $dev($name) nf]} {incr k 2} {
-        tap_col $name $k $yt
-    }
+proc tap_cols {name first yt} {
+    for {set k $first} {$k <= [dict get $::dev($name) nf]} {incr k 2} { tap_col $name $k $yt }
 }
 
 proc tap_gates {name side} {
-    global dev
-    for {set i 0} {$i < [dict get $dev($name) nf]} {incr i} {
-        via 1 [finger_x $name $i] [gate_y $name $side]
-    }
+    for {set i 0} {$i < [dict get $::dev($name) nf]} {incr i} { via 1 [finger_x $name $i] [gate_y $name $side] }
 }
 
-# Dummy: drain, source and gate joined in m1 above the diffusion, then run out to xr
-proc dummy_tie {name xr} {
-    global dev
-    dict with dev($name) {}
-    set x1 [expr {[col_x $name 0] - 0.115}]
-    set x2 [expr {[col_x $name 1] + 0.115}]
-    set top [expr {[gate_y $name top] + 0.115}]
-    rect m1 $x1 [expr {$y + $w / 2.0 - 0.4}] $x2 $top
-    hwire m1 [expr {$top - 0.15}] $x1 $xr 0.3
-}
-
-# A row of instances from the left edge x0, centred on y; "d" marks a dummy
-proc mos_row {prefix type w l nf x0 y labels {gap 0.6}} {
-    set names {}
-    set x $x0
-    set i 0
-    foreach label $labels {
-        set n [expr {$label eq "d" ? 1 : $nf}]
-        set width [mos_width $l $n]
-        set name ${prefix}_${i}_$label
-        mos $name $type $w $l $n [expr {$x + $width / 2.0}] $y
-        lappend names $name
-        set x [expr {$x + $width + $gap}]
-        incr i
-    }
-    return $names
-}
-
-proc row_width {l nf labels {gap 0.6}} {
-    set total [expr {-$gap}]
-    foreach label $labels {
-        set n [expr {$label eq "d" ? 1 : $nf}]
-        set total [expr {$total + [mos_width $l $n] + $gap}]
-    }
-    return $total
-}
-
-proc label_of {name} {
-    return [lindex [split $name _] end]
-}
-
-# Guard ring from the kit's guard_ring procedure, centred on (x, y), metal on every side
-proc ring {name kind x y w h} {
+# Guard ring from the kit's guard_ring procedure on the box's centre lines
+proc ring {name kind x1 y1 x2 y2 {fill 1}} {
     if {$kind eq "ptap"} {
         set types {plus_diff_type psd plus_contact_type psc sub_type pwell}
     } else {
         set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+        if {$fill} { rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}] }
     }
-    # side vias stop short of the corners, where the kit's strips would meet
+    set w [expr {$x2 - $x1}]
+    set h [expr {$y2 - $y1}]
     set side [expr {100.0 * ($h - 1.2) / ($h - 0.17)}]
-    set params [dict merge $sky130::ruleset $types [list viagl $side viagr $side viagt 100 viagb 100]]
     cellname create $name
     pushstack $name
     tech unlock *
     box values 0 0 0 0
-    sky130::guard_ring $w $h $params
+    sky130::guard_ring $w $h [dict merge $sky130::ruleset $types [list viagl $side viagr $side viagt 100 viagb 100]]
     property FIXED_BBOX {}
     tech revert
     popstack
-    place $name $x $y
+    place $name [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
 }
 
-# Block cells
-proc block {name} {
-    cellname create $name
-    load $name
-    box values 0 0 0 0
+# N-tap ring in an n-well ring, drawn here because the kit's ring wells its whole inside
+proc well_ring {x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2] {
+        rect nwell [expr {$a - 0.5}] [expr {$b - 0.5}] [expr {$c + 0.5}] [expr {$d + 0.5}]
+        tap_strip ntap [expr {$a - 0.125}] [expr {$c + 0.125}] $b 1
+    }
+    foreach x [list $x1 $x2] {
+        rect nwell [expr {$x - 0.5}] [expr {$y1 - 0.5}] [expr {$x + 0.5}] [expr {$y2 + 0.5}]
+        rect nsd [expr {$x - 0.125}] $y1 [expr {$x + 0.125}] $y2
+        rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+        box values [um [expr {$x - 0.085}]] [um [expr {$y1 + 0.6}]] [um [expr {$x + 0.085}]] [um [expr {$y2 - 0.6}]]
+        paint nsc
+        box values [um [expr {$x - 0.085}]] [um [expr {$y1 + 0.7}]] [um [expr {$x + 0.085}]] [um [expr {$y2 - 0.7}]]
+        sky130::mcon_draw vert
+    }
 }
 
-# Stage 1: lvt pair and tail in a p-tap ring, lvt load in an n-tap ring
-proc draw_stage1 {} {
-    global pair_w pair_l load_w load_l tail_w tail_l
-    block ota4_stage1
+# Ring sides on a supply strap: a via stack every few microns, clear of signal risers
+proc tie {x1 x2 y} {
+    for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 0.8} {set x [expr {$x + 3.0}]} {
+        set clear 1
+        foreach r $::risers { if {abs($r - $x) < 1.2} { set clear 0 } }
+        foreach r $::stubs { if {abs($r - $x) < 0.6} { set clear 0 } }
+        if {$clear} { stack $x $y }
+    }
+}
 
-    set pair_row1 {d A B B A d}
-    set pair_row2 {d B A A B d}
-    set tail_row {d R T T R d}
-    set pair_fw [expr {$pair_w / 8.0}]
-    set tail_fw [expr {$tail_w / 4.0}]
-    set load_fw [expr {$load_w / 8.0}]
-    set width [row_width $pair_l 2 $pair_row1]
+# Centroid check: every group of a matched set must share one centre
+proc centroid {label groups} {
+    set centres {}
+    dict for {group points} $groups {
+        set sx 0
+        set sy 0
+        foreach {x y} $points {
+            set sx [expr {$sx + $x}]
+            set sy [expr {$sy + $y}]
+        }
+        set n [expr {[llength $points] / 2}]
+        lappend centres $group [expr {$sx / $n}] [expr {$sy / $n}]
+    }
+    lassign $centres name0 x0 y0
+    foreach {group x y} $centres {
+        set off [expr {hypot($x - $x0, $y - $y0)}]
+        if {$off > 0.01} {
+            error [format "centroid check: %s off centre, %s %.2f um from %s" $label $group $off $name0]
+        }
+    }
+}
 
-    # rows, bottom to top
-    set y_tail 0
-    set y_pair1 [expr {$y_tail + $tail_fw / 2.0 + $pair_fw / 2.0 + 1.9}]
-    set y_pair2 [expr {$y_pair1 + $pair_fw + 1.6}]
-    set rows [list \
-        [mos_row tail nfet_01v8 $tail_fw $tail_l 2 0 $y_tail $tail_row] \
-        [mos_row pa nfet_01v8_lvt $pair_fw $pair_l 2 0 $y_pair1 $pair_row1] \
-        [mos_row pb nfet_01v8_lvt $pair_fw $pair_l 2 0 $y_pair2 $pair_row2]]
+proc finger_points {names} {
+    set points {}
+    foreach name $names {
+        for {set i 0} {$i < [dict get $::dev($name) nf]} {incr i} {
+            lappend points [finger_x $name $i] [dict get $::dev($name) y]
+        }
+    }
+    return $points
+}
 
-    # p-tap ring round pair and tail
-    set ring_x1 -1.0
-    set ring_x2 [expr {$width + 1.0}]
-    set ring_y1 [expr {$y_tail - $tail_fw / 2.0 - 1.3}]
-    set ring_y2 [expr {$y_pair2 + $pair_fw / 2.0 + 1.3}]
-    ring ota4_ring_pair ptap [expr {($ring_x1 + $ring_x2) / 2}] [expr {($ring_y1 + $ring_y2) / 2}] \
-        [expr {$ring_x2 - $ring_x1}] [expr {$ring_y2 - $ring_y1}]
+# A row of two-finger instances from x0; "d" marks a one-finger dummy
+proc mos_row {prefix type w l x0 y labels} {
+    set names {}
+    set x $x0
+    foreach label $labels i [lsearch -all $labels *] {
+        set n [expr {$label eq "d" ? 1 : 2}]
+        mos ${prefix}_${i}_$label $type $w $l $n [expr {$x + [mos_width $l $n] / 2.0}] $y
+        lappend names ${prefix}_${i}_$label
+        set x [expr {$x + [mos_width $l $n] + 0.6}]
+    }
+    return $names
+}
 
-    # m3 spines right of the ring
-    set spine_x [expr {$ring_x2 + 1.2}]
-    foreach net {vss tail ib1 inp inn d1 o1} {
-        set spine($net) $spine_x
-        set spine_x [expr {$spine_x + 0.8}]
+proc of {label names} { lsearch -all -inline -glob $names *_$label }
+
+# Dummy: drain, source and gate joined in m1 over the diffusion, then out to the ring at xr
+proc dummy_tie {name xr} {
+    dict with ::dev($name) {}
+    set top [expr {[gate_y $name top] + 0.115}]
+    rect m1 [expr {[col_x $name 0] - 0.115}] [expr {$y + $w / 2.0 - 0.4}] [expr {[col_x $name 1] + 0.115}] $top
+    hwire m1 [expr {$top - 0.15}] [col_x $name 0] $xr
+}
+
+# Tap strip, its li and diffusion joined to a ring's sides; m1 only where asked for
+proc tap_strip {kind x1 x2 y {metal 0}} {
+    box values [um [expr {$x1 + 0.6}]] [um [expr {$y - 0.085}]] [um [expr {$x2 - 0.6}]] [um [expr {$y + 0.085}]]
+    if {$kind eq "ptap"} { sky130::subconn_draw } else { paint nsc }
+    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect [expr {$kind eq "ptap" ? "psd" : "nsd"}] $x1 [expr {$y - 0.125}] $x2 [expr {$y + 0.125}]
+    if {$metal} {
+        box values [um [expr {$x1 + 0.7}]] [um [expr {$y - 0.085}]] [um [expr {$x2 - 0.7}]] [um [expr {$y + 0.085}]]
+        sky130::mcon_draw horz
+    }
+}
+
+# Stage 1: tail and pair rows in a p-tap ring with tap strips between the rows, the load rows
+# in an n-tap ring under the vdd strap, m3 spines on the right
+proc draw_stage1 {x0 top} {
+    foreach {a b} {M1 M2 M3 M4 M5 M6} {
+        foreach key {w l model} {
+            if {[size stage1 $a $key] ne [size stage1 $b $key]} { error "stage 1: $a and $b differ in $key" }
+        }
+    }
+    set pair_fw [expr {[size stage1 M1 w] / 8.0}]
+    set load_fw [expr {[size stage1 M3 w] / 8.0}]
+    set tail_fw [expr {[size stage1 M5 w] / 4.0}]
+    set xl [expr {$x0 + 1.0}]
+
+    # rows
+    set y_tail [expr {1.3 + $tail_fw / 2.0}]
+    set y_pair1 [expr {$y_tail + ($tail_fw + $pair_fw) / 2.0 + 3.4}]
+    set y_pair2 [expr {$y_pair1 + $pair_fw + 3.4}]
+    set y_load2 [expr {$top - 1.3 - $load_fw / 2.0}]
+    set y_load1 [expr {$y_load2 - $load_fw - 1.8}]
+    set tail [mos_row tail [size stage1 M5 model] $tail_fw [size stage1 M5 l] $xl $y_tail {d R T T R d}]
+    set pair1 [mos_row pa [size stage1 M1 model] $pair_fw [size stage1 M1 l] $xl $y_pair1 {d A B B A d}]
+    set pair2 [mos_row pb [size stage1 M1 model] $pair_fw [size stage1 M1 l] $xl $y_pair2 {d B A A B d}]
+    set load1 [mos_row la [size stage1 M3 model] $load_fw [size stage1 M3 l] $xl $y_load1 {d A B B A d}]
+    set load2 [mos_row lb [size stage1 M3 model] $load_fw [size stage1 M3 l] $xl $y_load2 {d B A A B d}]
+    centroid "stage 1 pair" [dict create M1 [finger_points [of A [concat $pair1 $pair2]]] M2 [finger_points [of B [concat $pair1 $pair2]]]]
+    centroid "stage 1 load" [dict create M3 [finger_points [of A [concat $load1 $load2]]] M4 [finger_points [of B [concat $load1 $load2]]]]
+    centroid "stage 1 tail mirror" [dict create M5 [finger_points [of T $tail]] M6 [finger_points [of R $tail]]]
+
+    # rings and tap strips
+    set x2 $x0
+    foreach row [list $tail $pair1 $load1] {
+        dict with ::dev([lindex $row end]) {}
+        set x2 [expr {max($x2, $x + [mos_width $l $nf] / 2.0 + 1.0)}]
+    }
+    set pring_top [expr {$y_pair2 + $pair_fw / 2.0 + 1.3}]
+    set nring_bottom [expr {$y_load1 - $load_fw / 2.0 - 1.3}]
+    ring s1_pring ptap $x0 0 $x2 $pring_top
+    ring s1_nring ntap $x0 $nring_bottom $x2 $top
+    tap_strip ptap $x0 $x2 [expr {$y_tail + $tail_fw / 2.0 + 1.7}]
+    tap_strip ptap $x0 $x2 [expr {$y_pair1 + $pair_fw / 2.0 + 1.7}]
+
+    # spines: inp and inn each between two vss shields, so o1, d1 and ib1 reach both alike
+    set x [expr {$x2 + 1.2}]
+    set shields {}
+    foreach net {o1 d1 ib1 tail vss inp vss inn vss} {
+        if {$net eq "vss"} { lappend shields $x } else { set spine($net) $x }
+        set x [expr {$x + 0.8}]
     }
 
-    # pair rows: A = M1 (o1, inp), B = M2 (d1, inn), sources on tail
-    foreach row [lrange $rows 1 2] {
+    # pair rows: A is M1 (o1, inp), B is M2 (d1, inn); o1 and d1 swap sides in the second row
+    foreach row [list $pair1 $pair2] flip {1 -1} {
         set y [dict get $::dev([lindex $row 0]) y]
-        set track(o1) [expr {$y + 1.2}]
+        set track(o1) [expr {$y + 1.2 * $flip}]
+        set track(d1) [expr {$y - 1.2 * $flip}]
         set track(tail) $y
-        set track(d1) [expr {$y - 1.2}]
-        set track(inp) [gate_y [lindex $row 0] top]
-        set track(inn) [gate_y [lindex $row 0] bottom]
-        foreach name $row {
-            switch [label_of $name] {
-                A { tap_drains $name $track(o1); tap_sources $name $track(tail); tap_gates $name top }
-                B { tap_drains $name $track(d1); tap_sources $name $track(tail); tap_gates $name bottom }
-            }
-        }
-        dummy_tie [lindex $row 0] $ring_x1
-        dummy_tie [lindex $row end] $ring_x2
-        foreach net {o1 tail d1 inp inn} {
-            hwire m2 $track($net) 0 $spine($net)
+        set track(inp) [gate_y [lindex $row 1] top]
+        set track(inn) [gate_y [lindex $row 1] bottom]
+        foreach name [of A $row] { tap_cols $name 0 $track(o1); tap_cols $name 1 $y; tap_gates $name top }
+        foreach name [of B $row] { tap_cols $name 0 $track(d1); tap_cols $name 1 $y; tap_gates $name bottom }
+        dummy_tie [lindex $row 0] $x0
+        dummy_tie [lindex $row end] $x2
+        foreach net {o1 d1 tail inp inn} {
+            hwire m2 $track($net) $xl $spine($net)
             via 2 $spine($net) $track($net)
+            lappend reach($net) $track($net)
         }
     }
 
-    # tail row: R = M6 (ib1 diode), T = M5 (tail)
-    set row [lindex $rows 0]
-    set track(ib1) [expr {$y_tail + 1.2}]
-    set track(vss) $y_tail
-    set track(tail) [expr {$y_tail - 1.2}]
-    set gates [gate_y [lindex $row 0] top]
-    foreach name $row {
-        switch [label_of $name] {
-            R { tap_drains $name $track(ib1); tap_sources $name $track(vss); tap_gates $name top }
-            T { tap_drains $name $track(tail); tap_sources $name $track(vss); tap_gates $name top }
-        }
+    # tail row: R is M6 (ib1 diode), T is M5
+    set y $y_tail
+    foreach name [of R $tail] { tap_cols $name 0 [expr {$y + 1.2}]; tap_cols $name 1 $y; tap_gates $name top }
+    foreach name [of T $tail] { tap_cols $name 0 [expr {$y - 1.2}]; tap_cols $name 1 $y; tap_gates $name top }
+    dummy_tie [lindex $tail 0] $x0
+    dummy_tie [lindex $tail end] $x2
+    foreach net {ib1 ib1 tail} yt [list [gate_y [lindex $tail 1] top] [expr {$y + 1.2}] [expr {$y - 1.2}]] {
+        hwire m2 $yt $xl $spine($net)
+        via 2 $spine($net) $yt
+        lappend reach($net) $yt
     }
-    dummy_tie [lindex $row 0] $ring_x1
-    dummy_tie [lindex $row end] $ring_x2
-    hwire m2 $gates 0 $spine(ib1)
-    via 2 $spine(ib1) $gates
-    foreach net {ib1 tail} {
-        hwire m2 $track($net) 0 $spine($net)
-        via 2 $spine($net) $track($net)
-    }
-    hwire m2 $track(vss) $ring_x1 $ring_x2
-    via 1 $ring_x1 $track(vss)
-    via 1 $ring_x2 $track(vss)
+    hwire m2 $y $x0 $x2
+    via 1 $x0 $y
+    via 1 $x2 $y
 
-    # load rows in their own n-tap ring: A = M3 (d1 diode), B = M4 (o1)
-    set y_load1 [expr {$ring_y2 + 3.0 + $load_fw / 2.0}]
-    set y_load2 [expr {$y_load1 + $load_fw + 1.8}]
-    set loads [list \
-        [mos_row la pfet_01v8_lvt $load_fw $load_l 2 0 $y_load1 $pair_row1] \
-        [mos_row lb pfet_01v8_lvt $load_fw $load_l 2 0 $y_load2 $pair_row2]]
-    set nring_y1 [expr {$y_load1 - $load_fw / 2.0 - 1.3}]
-    set nring_y2 [expr {$y_load2 + $load_fw / 2.0 + 1.3}]
-    ring ota4_ring_load ntap [expr {($ring_x1 + $ring_x2) / 2}] [expr {($nring_y1 + $nring_y2) / 2}] \
-        [expr {$ring_x2 - $ring_x1}] [expr {$nring_y2 - $nring_y1}]
-    foreach row $loads {
+    # load rows: A is M3 (d1 diode), B is M4 (o1)
+    foreach row [list $load1 $load2] {
         set y [dict get $::dev([lindex $row 0]) y]
-        set track(d1) [expr {$y + 0.6}]
-        set track(vdd) $y
-        set track(o1) [expr {$y - 0.6}]
-        set gates [gate_y [lindex $row 0] top]
-        foreach name $row {
-            switch [label_of $name] {
-                A { tap_drains $name $track(d1); tap_sources $name $track(vdd); tap_gates $name top }
-                B { tap_drains $name $track(o1); tap_sources $name $track(vdd); tap_gates $name top }
-            }
+        foreach name [of A $row] { tap_cols $name 0 [expr {$y + 0.6}]; tap_cols $name 1 $y; tap_gates $name top }
+        foreach name [of B $row] { tap_cols $name 0 [expr {$y - 0.6}]; tap_cols $name 1 $y; tap_gates $name top }
+        dummy_tie [lindex $row 0] $x0
+        dummy_tie [lindex $row end] $x2
+        foreach net {d1 d1 o1} yt [list [gate_y [lindex $row 1] top] [expr {$y + 0.6}] [expr {$y - 0.6}]] {
+            hwire m2 $yt $xl $spine($net)
+            via 2 $spine($net) $yt
+            lappend reach($net) $yt
         }
-        dummy_tie [lindex $row 0] $ring_x1
-        dummy_tie [lindex $row end] $ring_x2
-        hwire m2 $gates [col_x [lindex $row 1] 0] $spine(d1)
-        via 2 $spine(d1) $gates
-        foreach net {d1 o1} {
-            hwire m2 $track($net) 0 $spine($net)
-            via 2 $spine($net) $track($net)
-        }
-        hwire m2 $track(vdd) $ring_x1 $ring_x2
-        via 1 $ring_x1 $track(vdd)
-        via 1 $ring_x2 $track(vdd)
+        hwire m2 $y $x0 $x2
+        via 1 $x0 $y
+        via 1 $x2 $y
     }
 
-    foreach net {tail ib1 inp inn} {
-        vwire m3 $spine($net) $ring_y1 $ring_y2 0.4
+    # spines, shields and pins
+    foreach net {o1 d1 tail} {
+        set ys [lsort -real $reach($net)]
+        vwire m3 $spine($net) [lindex $ys 0] [lindex $ys end] 0.4
     }
-    foreach net {d1 o1} {
-        vwire m3 $spine($net) $ring_y1 $nring_y2 0.4
-    }
-
     foreach net {ib1 inp inn} {
-        block_pin $net m3 [expr {$spine($net) - 0.2}] [expr {$ring_y2 - 0.5}] [expr {$spine($net) + 0.2}] [expr {$ring_y2 + 0.2}]
+        vwire m3 $spine($net) $::edge_bottom [lindex [lsort -real $reach($net)] end] 0.4
+        pin $net m3 [expr {$spine($net) - 0.2}] $::edge_bottom [expr {$spine($net) + 0.2}] [expr {$::edge_bottom + 0.6}]
     }
-    foreach net {d1 o1} {
-        block_pin $net m3 [expr {$spine($net) - 0.2}] [expr {$nring_y2 - 0.5}] [expr {$spine($net) + 0.2}] [expr {$nring_y2 + 0.2}]
+    foreach x $shields {
+        vwire m3 $x 0 $pring_top 0.4
+        via 3 $x 0
     }
-    block_pin vss m1 [expr {$ring_x1 - 0.115}] [expr {$ring_y1 + 1}] [expr {$ring_x1 + 0.115}] [expr {$ring_y1 + 1.5}]
-    block_pin vdd m1 [expr {$ring_x1 - 0.115}] [expr {$nring_y1 + 1}] [expr {$ring_x1 + 0.115}] [expr {$nring_y1 + 1.5}]
-    return [dict create pring [list $ring_x1 $ring_y1 $ring_x2 $ring_y2] nring [list $ring_x1 $nring_y1 $ring_x2 $nring_y2] \
-        spines [array get spine] top [expr {$nring_y2 + 0.2}] right [expr {$spine(o1) + 0.2}] \
-        gap [expr {($ring_y2 + $nring_y1) / 2.0}]]
+    tie $x0 $x2 0
+    tie $x0 $x2 $top
+    return [dict create right [expr {$x + 0.6}] o1 $spine(o1) gap [list $pring_top $nring_bottom]]
 }
 
-# Trim unit plans, bottom row first, twelve units a row (two per instance, sharing the source).
-# N array: D = diode on ibt, N = mirror into pd, 0-4 = units of dn0-dn4, x = spare.
-# P array: P = diode on pd, 0-4 = units of dp0-dp4, x = spare.
-set trim_n_rows {
-    {x D N D N D N D N D N x}
-    {N D N D N D N D N D N D}
-    {D N D N D N D N D N D N}
-    {N D N D N D N D N D N D}
-    {4 3 4 2 4 3 3 4 2 4 3 4}
-    {x 4 4 1 4 0 x 4 1 4 4 x}
-    {4 3 4 2 x 3 3 x 2 4 3 4}
-    {D N D N D N D N D N D N}
-    {N D N D N D N D N D N D}
-    {D N D N D N D N D N D N}
-    {x N D N D N D N D N D x}
+# Trim unit plans, bottom row first, two units an instance. N array: D is the diode on ibt,
+# N the mirror into pd, 0-4 the units of dn0-dn4; P array: P is the diode on pd, 0-4 the
+# units of dp0-dp4. x is a dummy: every row has one at each end.
+set trim_bits {
+    {x 4 3 4 2 4 3 3 4 2 4 3 4 x}
+    {x x 4 x 1 4 0 x 4 1 x 4 x x}
+    {x 4 3 4 2 4 3 3 4 2 4 3 4 x}
 }
-set trim_p_rows {
-    {x P P P P P P P P P P P}
-    {P P P P P P P P P P P P}
-    {4 3 4 2 4 3 3 4 2 4 3 4}
-    {x 4 4 1 4 0 x 4 1 4 4 x}
-    {4 3 4 2 x 3 3 x 2 4 3 4}
-    {P P P P P P P P P P P P}
-    {P P P P P P P P P P P P}
-}
+set trim_n_rows [list \
+    {x x D N D N D N D N D N x x} \
+    {x D N D N D N N D N D N D x} \
+    {x N D N D N D D N D N D N x} \
+    {x D N D N D N N D N D N D x} \
+    {*}$trim_bits \
+    {x D N D N D N N D N D N D x} \
+    {x N D N D N D D N D N D N x} \
+    {x D N D N D N N D N D N D x} \
+    {x x N D N D N D N D N D x x}]
+set trim_p_rows [list \
+    {x P P P P P P P P P P P P x} \
+    {x P P P P P P P P P P P P x} \
+    {*}$trim_bits \
+    {x P P P P P P P P P P P P x} \
+    {x P P P P P P x P P P P P x}]
 set trim_row_pitch 2.8
 
-# One array of long-L units in a tap ring. Drains go down to up to three m2 tracks under
-# each row, sources to a track over the row centre, gates to an m1 bar over the top contacts;
-# everything leaves on the right to the m3 lanes in lane(net).
-proc unit_array {prefix type rows names source gate y0 lanes} {
-    global unit_w unit_l trim_row_pitch
+proc plan_count {rows token} {
+    set n 0
+    foreach row $rows { incr n [llength [lsearch -all $row $token]] }
+    return $n
+}
+
+# One array of long-L units in a tap ring, with tap strips before the rows in strips. Drains
+# go down to up to three m2 tracks under each row, sources to a track on the row centre,
+# gates to an m2 bar over the top contacts; all of them end on the m3 lanes on the right.
+proc unit_array {prefix type rows names strips y0 lanes} {
+    global trim_row_pitch
     upvar $lanes lane
-    set gap 0.6
+    set unit_w [size trim MUN0 w]
+    set unit_l [size trim MUN0 l]
     set pair [mos_width $unit_l 2]
-    set width [expr {6 * $pair + 5 * $gap}]
-    set ring_x1 -1.0
-    set ring_x2 [expr {$width + 1.0}]
+    set cols [expr {[llength [lindex $rows 0]] / 2}]
+    set x2 [expr {$cols * $pair + ($cols - 1) * 0.6 + 1.0}]
     set top_reach [expr {$unit_w / 2.0 + ([string match p* $type] ? 0.32 : 0.275)}]
-    # a tap strip across the middle keeps every diffusion within the latch-up distance
-    set rows_n [llength $rows]
-    set middle [expr {$rows_n / 2}]
-    set strip_gap 0.6
-    set ring_y1 [expr {$y0 - 2.4}]
-    set ring_y2 [expr {$y0 + ($rows_n - 1) * $trim_row_pitch + $strip_gap + $top_reach + 0.9}]
-    ring ${prefix}_ring [expr {$type eq "nfet_01v8" ? "ptap" : "ntap"}] \
-        [expr {($ring_x1 + $ring_x2) / 2}] [expr {($ring_y1 + $ring_y2) / 2}] \
-        [expr {$ring_x2 - $ring_x1}] [expr {$ring_y2 - $ring_y1}]
+    set last [expr {$y0 + ([llength $rows] - 1) * $trim_row_pitch + [llength $strips] * 0.6}]
+    ring ${prefix}_ring [expr {$type eq "nfet_01v8" ? "ptap" : "ntap"}] -1.0 [expr {$y0 - 2.4}] $x2 [expr {$last + $top_reach + 0.9}]
 
     set r 0
+    set shift 0
     foreach plan $rows {
-        set y [expr {$y0 + $r * $trim_row_pitch + ($r >= $middle ? $strip_gap : 0)}]
-        if {$r == $middle} {
-            set ys [expr {$y - 1.55}]
-            set tap [expr {$type eq "nfet_01v8" ? "psd" : "nsd"}]
-            setbox [expr {$ring_x1 + 0.6}] [expr {$ys - 0.085}] [expr {$ring_x2 - 0.6}] [expr {$ys + 0.085}]
-            if {$tap eq "psd"} {
-                sky130::subconn_draw
-            } else {
-                paint nsc
-            }
-            rect li $ring_x1 [expr {$ys - 0.085}] $ring_x2 [expr {$ys + 0.085}]
-            rect $tap $ring_x1 [expr {$ys - 0.085}] $ring_x2 [expr {$ys + 0.085}]
+        if {$r in $strips} {
+            incr shift
+            set ys [expr {$y0 + $r * $trim_row_pitch + $shift * 0.6 - 1.55}]
+            tap_strip [expr {$type eq "nfet_01v8" ? "ptap" : "ntap"}] -1.0 $x2 $ys
         }
+        set y [expr {$y0 + $r * $trim_row_pitch + $shift * 0.6}]
         set nets {}
         foreach token $plan {
-            if {$token ne "x" && [lsearch $nets [dict get $names $token]] < 0} {
-                lappend nets [dict get $names $token]
-            }
+            if {$token ne "x" && [dict get $names $token] ni $nets} { lappend nets [dict get $names $token] }
         }
-        set t 1
-        foreach net $nets {
-            set track($net) [expr {$y - 0.1 - 0.5 * $t}]
-            incr t
-        }
+        foreach net $nets t [lsearch -all $nets *] { set track($net) [expr {$y - 0.6 - 0.5 * $t}] }
 
-        set x 0
-        for {set i 0} {$i < 6} {incr i} {
+        for {set i 0} {$i < $cols} {incr i} {
             set name ${prefix}_${r}_$i
-            mos $name $type $unit_w $unit_l 2 [expr {$x + $pair / 2.0}] $y botc 0
-            tap_sources $name $y
+            mos $name $type $unit_w $unit_l 2 [expr {$i * ($pair + 0.6) + $pair / 2.0}] $y botc 0
+            tap_col $name 1 $y
+            set yg [gate_y $name top]
             foreach k {0 2} token [lrange $plan [expr {2 * $i}] [expr {2 * $i + 1}]] {
-                set yg [gate_y $name top]
                 if {$token eq "x"} {
-                    # spare: gate and drain on the source, so it is a shorted dummy
+                    # gate and drain on the source: a shorted dummy
                     tap_col $name $k $y
                     set xc [col_x $name $k]
                     set inward [expr {$k == 0 ? 0.6 : -0.6}]
-                    rect m1 [expr {$xc - $inward / 5.2}] [expr {$y + $unit_w / 2.0 - 0.2}] \
-                        [expr {$xc + $inward}] [expr {$yg + 0.115}]
+                    rect m1 [expr {$xc - $inward / 5.2}] [expr {$y + $unit_w / 2.0 - 0.2}] [expr {$xc + $inward}] [expr {$yg + 0.115}]
                 } else {
                     tap_col $name $k $track([dict get $names $token])
                     via 1 [finger_x $name [expr {$k / 2}]] $yg
+                    lappend ::slots($prefix,$token) [finger_x $name [expr {$k / 2}]] $y
                 }
             }
-            set x [expr {$x + $pair + $gap}]
         }
 
-        # source track to the ring, gate bar and drain tracks to the lanes
-        hwire m2 $y $ring_x1 $ring_x2
-        via 1 $ring_x1 $y
-        via 1 $ring_x2 $y
-        set yg [gate_y ${prefix}_${r}_0 top]
+        hwire m2 $y -1.0 $x2
+        via 1 -1.0 $y
+        via 1 $x2 $y
+        set gate [dict get $names G]
         hwire m2 $yg [finger_x ${prefix}_${r}_0 0] $lane($gate)
         via 2 $lane($gate) $yg
         lappend lane($gate,y) $yg
@@ -504,64 +478,47 @@ proc unit_array {prefix type rows names source gate y0 lanes} {
         }
         incr r
     }
-    return [list $ring_x1 $ring_y1 $ring_x2 $ring_y2 $y]
-}
-
-# Tap strip from the kit's contact procedures: diffusion, contacts, li and m1 along y
-proc tap_strip {kind x1 x2 y} {
-    setbox $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    if {$kind eq "ptap"} {
-        sky130::subconn_draw
-    } else {
-        paint nsc
-        rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-        rect nsd $x1 [expr {$y - 0.125}] $x2 [expr {$y + 0.125}]
+    for {set bit 1} {$bit <= 4} {incr bit} {
+        centroid "trim bits in $prefix" [dict create 1 $::slots($prefix,1) $bit $::slots($prefix,$bit)]
     }
-    setbox [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-    sky130::mcon_draw horz
+    return [list -1.0 [expr {$y0 - 2.4}] $x2 [expr {$last + $top_reach + 0.9}] $y]
 }
 
-# Sign and bit switches with their inverters, one slice a bit: N row below, P row above,
-# gates facing each other across the middle, drains and sources out to the channels.
+# Bit and sign switches with their inverters, a slice a bit: N row below, P row above, gates
+# facing each other across the middle; drains and sources out to tracks above and below
 proc switch_slices {x0 y_n lanes} {
     upvar $lanes lane
     set y_p [expr {$y_n + 3.2}]
-    set bottom {local vss nn o1 dn0 dn1 dn2 dn3 dn4}
-    set top {local vdd np o1 dp0 dp1 dp2 dp3 dp4}
-    set i 0
-    foreach net $bottom {
-        set track(b,$net) [expr {$y_n - 0.75 - 0.5 * $i}]
-        incr i
-    }
-    set i 0
-    foreach net $top {
-        set track(t,$net) [expr {$y_p + 0.95 + 0.5 * $i}]
-        incr i
+    foreach side {b t} nets {{local vss nn o1 dn0 dn1 dn2 dn3 dn4} {local vdd np o1 dp0 dp1 dp2 dp3 dp4}} {
+        foreach net $nets i [lsearch -all $nets *] {
+            set track($side,$net) [expr {$side eq "b" ? $y_n - 0.75 - 0.5 * $i : $y_p + 0.95 + 0.5 * $i}]
+        }
     }
     set x_end [expr {$x0 + 6 * 4.0}]
     set ys_b [expr {$track(b,dn4) - 0.65}]
     set ys_t [expr {$track(t,dp4) + 0.65}]
+    set ym [expr {$y_n + 1.45}]
 
     foreach j {0 1 2 3 4 5} bit {0 1 2 3 4 sign} {
         set xa [expr {$x0 + 4.0 * $j + 0.8}]
         set xb [expr {$xa + 2.0}]
         set in [expr {$bit eq "sign" ? "trim_sign" : "trim$bit"}]
-        mos ninv$j nfet_01v8 0.5 0.15 1 $xa $y_n botc 0
-        mos nsw$j nfet_01v8 0.5 0.15 1 $xb $y_n botc 0
-        mos pinv$j pfet_01v8 1 0.15 1 $xa $y_p topc 0
-        mos psw$j pfet_01v8 1 0.15 1 $xb $y_p topc 0
+        set sw [expr {$bit eq "sign" ? "" : $bit}]
+        mos ninv$j nfet_01v8 [size trim MIN\[$j\] w] [size trim MIN\[$j\] l] 1 $xa $y_n botc 0
+        mos nsw$j nfet_01v8 [size trim MSN$sw w] [size trim MSN$sw l] 1 $xb $y_n botc 0
+        mos pinv$j pfet_01v8 [size trim MIP\[$j\] w] [size trim MIP\[$j\] l] 1 $xa $y_p topc 0
+        mos psw$j pfet_01v8 [size trim MSP$sw w] [size trim MSP$sw l] 1 $xb $y_p topc 0
 
-        # inverter
+        # inverter, its input down to a pin
         tap_col ninv$j 0 $track(b,local)
         tap_col ninv$j 1 $track(b,vss)
         tap_col pinv$j 0 $track(t,local)
         tap_col pinv$j 1 $track(t,vdd)
         vwire m1 $xa [gate_y ninv$j top] [gate_y pinv$j bottom] 0.23
-        set ym [expr {$y_n + 1.45}]
         via 1 $xa $ym
         via 2 $xa $ym
-        vwire m3 $xa $ym $ys_b 0.4
-        dict set inputs $in $xa
+        vwire m3 $xa $ym $::edge_bottom 0.4
+        pin $in m3 [expr {$xa - 0.2}] $::edge_bottom [expr {$xa + 0.2}] [expr {$::edge_bottom + 0.6}]
 
         # inverted input to the switch gates on an m3 riser
         hwire m2 $track(b,local) [col_x ninv$j 0] $xb
@@ -573,35 +530,31 @@ proc switch_slices {x0 y_n lanes} {
             vwire m1 $xb [gate_y nsw$j top] [gate_y psw$j bottom] 0.23
             via 1 $xb $ym
             via 2 $xb $ym
-            tap_col nsw$j 0 $track(b,nn)
-            tap_col nsw$j 1 $track(b,o1)
-            tap_col psw$j 0 $track(t,np)
-            tap_col psw$j 1 $track(t,o1)
+            foreach name {nsw psw} side {b t} drain {nn np} {
+                tap_col $name$j 0 $track($side,$drain)
+                tap_col $name$j 1 $track($side,o1)
+            }
         } else {
             hwire m1 [gate_y ninv$j top] $xa $xb 0.23
             via 1 $xb [gate_y psw$j bottom]
             via 2 $xb [gate_y psw$j bottom]
-            tap_col nsw$j 0 $track(b,dn$bit)
-            tap_col nsw$j 1 $track(b,nn)
-            tap_col psw$j 0 $track(t,dp$bit)
-            tap_col psw$j 1 $track(t,np)
+            foreach name {nsw psw} side {b t} unit {dn dp} common {nn np} {
+                tap_col $name$j 0 $track($side,$unit$bit)
+                tap_col $name$j 1 $track($side,$common)
+            }
         }
     }
 
-    # channel tracks: dn and dp out to their lanes, o1 to its riser on the right
-    foreach net {vss nn} {
-        hwire m2 $track(b,$net) [expr {$x0 - 0.3}] $x_end
-    }
-    foreach net {vdd np} {
-        hwire m2 $track(t,$net) [expr {$x0 - 0.3}] $x_end
-    }
+    # tracks out to the lanes and to the o1 riser on the right
+    foreach net {vss nn} { hwire m2 $track(b,$net) [expr {$x0 - 0.3}] $x_end }
+    hwire m2 $track(t,vdd) [expr {$x0 - 1.0}] $x_end
+    hwire m2 $track(t,np) [expr {$x0 + 0.2}] $x_end
     foreach k {0 1 2 3 4} {
-        hwire m2 $track(b,dn$k) $lane(dn$k) [col_x nsw$k 0]
-        via 2 $lane(dn$k) $track(b,dn$k)
-        lappend lane(dn$k,y) $track(b,dn$k)
-        hwire m2 $track(t,dp$k) $lane(dp$k) [col_x psw$k 0]
-        via 2 $lane(dp$k) $track(t,dp$k)
-        lappend lane(dp$k,y) $track(t,dp$k)
+        foreach side {b t} unit {dn dp} name {nsw psw} {
+            hwire m2 $track($side,$unit$k) $lane($unit$k) [col_x $name$k 0]
+            via 2 $lane($unit$k) $track($side,$unit$k)
+            lappend lane($unit$k,y) $track($side,$unit$k)
+        }
     }
     set x_o1 [expr {$x_end + 0.5}]
     foreach side {b t} {
@@ -611,24 +564,31 @@ proc switch_slices {x0 y_n lanes} {
     vwire m3 $x_o1 $track(b,o1) $track(t,o1) 0.4
 
     # taps: a p-tap strip under the N row, an n-tap strip in the well over the P row
-    tap_strip ptap [expr {$x0 - 0.6}] $x_end $ys_b
-    tap_strip ntap [expr {$x0 - 0.6}] $x_end $ys_t
-    rect nwell [expr {$x0 - 1.0}] [expr {$y_p - 1.2}] [expr {$x_end + 0.4}] [expr {$ys_t + 0.5}]
+    tap_strip ptap [expr {$x0 - 1.2}] [expr {$x_end + 0.5}] $ys_b 1
+    tap_strip ntap [expr {$x0 - 1.2}] [expr {$x_end + 0.5}] $ys_t 1
+    rect nwell [expr {$x0 - 1.6}] [expr {$y_p - 1.2}] [expr {$x_end + 0.9}] [expr {$ys_t + 0.5}]
     vwire m1 [expr {$x0 - 0.3}] $ys_b $track(b,vss) 0.23
     via 1 [expr {$x0 - 0.3}] $track(b,vss)
     vwire m1 [expr {$x0 - 0.3}] $ys_t $track(t,vdd) 0.23
     via 1 [expr {$x0 - 0.3}] $track(t,vdd)
-
-    return [dict create vss $track(b,vss) vdd $track(t,vdd) o1 $x_o1 o1_y $track(t,o1) bottom $ys_b top $ys_t \
-        inputs $inputs right $x_o1]
+    return [dict create vss $track(b,vss) vdd $track(t,vdd) o1 $x_o1 o1_y $track(t,o1) right [expr {$x_o1 + 0.6}]]
 }
 
+# Trim: N array at the bottom, P array under the vdd strap, the switches between them on the
+# right of the lanes
 proc draw_trim {} {
     global trim_n_rows trim_p_rows trim_row_pitch
-    block ota4_trim
+    foreach {rows token cell pattern} [list $trim_n_rows D trim MTD $trim_n_rows N trim MTN $trim_p_rows P trim MTP] {
+        if {[plan_count $rows $token] != [count $cell $pattern]} { error "trim: $token units drawn differ from $pattern" }
+    }
+    foreach bit {0 1 2 3 4} {
+        foreach rows [list $trim_n_rows $trim_p_rows] unit {MUN MUP} {
+            if {[plan_count $rows $bit] != [count trim $unit$bit*]} { error "trim: units of bit $bit differ from $unit$bit" }
+        }
+    }
 
-    # m3 lanes right of the arrays: pd and ibt run through, dn and dp share a lane each
-    set x [expr {6 * [mos_width 8 2] + 5 * 0.6 + 2.4}]
+    # m3 lanes right of the arrays; dn and dp share a lane, the arrays being apart
+    set x [expr {7 * [mos_width [size trim MUN0 l] 2] + 6 * 0.6 + 2.4}]
     foreach net {pd ibt 0 1 2 3 4} {
         if {[string is integer $net]} {
             set lane(dn$net) $x
@@ -640,431 +600,321 @@ proc draw_trim {} {
     }
     set lanes_x2 $x
 
-    set n_names {D ibt N pd 0 dn0 1 dn1 2 dn2 3 dn3 4 dn4}
-    set p_names {P pd 0 dp0 1 dp1 2 dp2 3 dp3 4 dp4}
-    # the switch supply tracks line up with the source tracks of the nearest rows
-    set n_box [unit_array tn nfet_01v8 $trim_n_rows $n_names vss ibt 0 lane]
+    set n_box [unit_array tn nfet_01v8 $trim_n_rows {G ibt D ibt N pd 0 dn0 1 dn1 2 dn2 3 dn3 4 dn4} {4 7} 2.4 lane]
     set y_n [expr {[lindex $n_box 4] + 1.25}]
-    set p_box [unit_array tp pfet_01v8_lvt $trim_p_rows $p_names vdd pd [expr {$y_n + 4.65}] lane]
+    set p_box [unit_array tp pfet_01v8_lvt $trim_p_rows {G pd P pd 0 dp0 1 dp1 2 dp2 3 dp3 4 dp4} {2 5} [expr {[lindex $n_box 3] + 4.4}] lane]
+    set top [lindex $p_box 3]
     set switches [switch_slices [expr {$lanes_x2 + 1.0}] $y_n lane]
-    foreach {net box} [list vss $n_box vdd $p_box] {
-        hwire m2 [dict get $switches $net] [lindex $box 2] [expr {$lanes_x2 + 0.7}]
-    }
+    hwire m2 [dict get $switches vss] [lindex $n_box 2] [expr {$lanes_x2 + 0.7}]
+
+    # the switches' vdd track up to the strap
+    set x [expr {$lanes_x2 + 0.1}]
+    via 2 $x [dict get $switches vdd]
+    vwire m3 $x [dict get $switches vdd] $top 0.4
+    via 3 $x $top
 
     foreach net {dn0 dn1 dn2 dn3 dn4 dp0 dp1 dp2 dp3 dp4} {
         set ys [lsort -real $lane($net,y)]
         vwire m3 $lane($net) [lindex $ys 0] [lindex $ys end] 0.4
     }
-    foreach net {pd ibt} {
-        vwire m3 $lane($net) [lindex $n_box 1] [lindex $p_box 3] 0.4
-    }
-
-    set x_o1 [dict get $switches o1]
-    set y_o1 [dict get $switches o1_y]
-    block_pin ibt m3 [expr {$lane(ibt) - 0.2}] [lindex $p_box 3] [expr {$lane(ibt) + 0.2}] [expr {[lindex $p_box 3] + 0.5}]
-    block_pin o1 m3 [expr {$x_o1 - 0.2}] $y_o1 [expr {$x_o1 + 0.2}] [expr {$y_o1 + 0.5}]
-    block_pin vss m1 -1.115 [expr {[lindex $n_box 1] + 1}] -0.885 [expr {[lindex $n_box 1] + 1.5}]
-    block_pin vdd m1 -1.115 [expr {[lindex $p_box 1] + 1}] -0.885 [expr {[lindex $p_box 1] + 1.5}]
-    return [dict merge $switches [dict create nring $n_box pring $p_box ibt $lane(ibt)]]
+    vwire m3 $lane(pd) [lindex $n_box 1] [lindex $p_box 3] 0.4
+    vwire m3 $lane(ibt) $::edge_bottom [lindex $n_box 3] 0.4
+    pin ibt m3 [expr {$lane(ibt) - 0.2}] $::edge_bottom [expr {$lane(ibt) + 0.2}] [expr {$::edge_bottom + 0.6}]
+    tie -1.0 [lindex $n_box 2] 0
+    tie -1.0 [lindex $p_box 2] $top
+    return [dict merge $switches [dict create top $top]]
 }
 
-# Stages 2 to 4: every device in its own slot of a tap-ringed row. Its drains and sources
-# meet on m2 bars and its gate on an m1 bar, each ending on an m3 riser right of the device;
-# the risers run to one m2 track a net in the channel between the N and P rows. Risers sit on
-# a 1.4 um grid, the P row's shifted by half a step, so the rows' risers never meet in the channel.
-set riser_pitch 1.4
-set riser_phase 0
+# Stages 2 and 3: N devices in a p-tap ring at the bottom, P devices in an n-tap ring above,
+# gates facing the channel between the rings, where every net has its own m2 track. Sources
+# run to the outer ring sides in m1; drains and gates rise to their tracks on m3, the N row's
+# on even and the P row's on odd multiples of 0.7 um, so the two rows' risers never meet.
+proc riser_x {x phase} { expr {ceil(($x - $phase) / 1.4 - 1e-6) * 1.4 + $phase} }
 
-proc riser_x {x} {
-    global riser_pitch riser_phase
-    return [expr {ceil(($x - $riser_phase) / $riser_pitch - 1e-6) * $riser_pitch + $riser_phase}]
+proc row_device {cell name x y0 side phase} {
+    set nf [size $cell $name nf]
+    set fw [expr {[size $cell $name w] / double($nf)}]
+    set l [size $cell $name l]
+    lassign [size $cell $name nodes] drain gate
+    set y [expr {$y0 + ($side eq "top" ? 1 : -1) * $fw / 2.0}]
+    set width [mos_width $l $nf]
+    mos $name [size $cell $name model] $fw $l $nf [expr {$x + $width / 2.0}] $y [expr {$side eq "top" ? "botc" : "topc"}] 0
+    set xd [riser_x [expr {$x + $width + 0.6}] $phase]
+    set xg [expr {$xd + 1.4}]
+    for {set k 0} {$k <= $nf} {incr k 2} { via 1 [col_x $name $k] $y }
+    for {set k 1} {$k <= $nf} {incr k 2} {
+        tap_col $name $k $::ring_side($side) 0
+        lappend ::stubs [col_x $name $k]
+    }
+    hwire m2 $y [col_x $name 0] $xd
+    via 2 $xd $y
+    set yg [gate_y $name $side]
+    hwire m1 $yg [finger_x $name 0] $xg 0.23
+    via 1 $xg $yg
+    via 2 $xg $yg
+    lappend ::terms($drain) $xd $y
+    lappend ::terms($gate) $xg $yg
+    lappend ::risers $xd $xg
+    return [expr {$xg + 0.9}]
 }
 
-proc bar_device {name type w l nf x y side} {
-    global riser_pitch
-    set wf [expr {double($w) / $nf}]
-    set s [expr {$side eq "top" ? 1 : -1}]
-    set both [expr {$l < 0.26 && $nf > 1}]
-    set inner [expr {$wf >= 1.0}]
-    if {$both && !$inner} {
-        error "$name: short fingers under 1 um need their own plan"
-    }
-    if {$both} {
-        set options {}
-    } elseif {$side eq "top"} {
-        set options {botc 0}
-    } else {
-        set options {topc 0}
-    }
-    mos $name $type $wf $l $nf $x $y {*}$options
-    set right [expr {[col_x $name $nf] + 0.145}]
-    set riser(d) [riser_x [expr {$right + 0.6}]]
-    set riser(s) [expr {$riser(d) + $riser_pitch}]
-    set riser(g) [expr {$riser(s) + $riser_pitch}]
+# A MIM capacitor beside the N row: bottom plate down to the vss strap, top plate up to its track
+proc row_mim {cell name x} {
+    lassign [size $cell $name nodes] top_net
+    set w [size $cell $name w]
+    set l [size $cell $name l]
+    set xt [riser_x [expr {$x + $w / 2.0 + 0.2}] $::phase_n]
+    set xc [expr {$xt + 0.73}]
+    set yc [expr {1.8 + $l / 2.0 + 0.2}]
+    place [device cap_mim_m3_1 w $w l $l] $xc $yc
+    vwire m3 $xc -0.2 [expr {$yc - $l / 2.0}] 1.0
+    via 3 $xc -0.2 0.8 0.8
+    set yv [expr {$yc + $l / 2.0 + 1.7}]
+    vwire m4 $xt $yc $yv 0.6
+    via 3 $xt $yv
+    lappend ::terms($top_net) $xt $yv
+    lappend ::risers $xt
+    return [list [expr {$xc + $w / 2.0 + 2.5}] [expr {$yv + 0.4}]]
+}
 
-    # drains and sources
-    if {$inner} {
-        set bar(d) [expr {$y + 0.3 * $s}]
-        set bar(s) [expr {$y - 0.3 * $s}]
+proc draw_stages {x0 top y_o1} {
+    global terms
+    set ::phase_n $x0
+    set phase_p [expr {$x0 + 0.7}]
+    set x_zg [expr {$x0 + 0.7}]
+    set x_z [expr {$x0 + 2.1}]
+    set x_o1 [expr {$x0 + 3.5}]
+    set x_ibr [expr {$x0 + 1.4}]
+    lappend ::risers $x_zg $x_z $x_o1 $x_ibr
+
+    # N row and its capacitors
+    set ::ring_side(top) 0
+    set x [expr {$x0 + 4.5}]
+    set n_top 0
+    foreach name {MZ MB M3B M3C} cell {stage2 stage2 stage3 stage3} {
+        set x [row_device $cell $name $x 1.3 top $::phase_n]
+        set n_top [expr {max($n_top, [gate_y $name top] + 1.0)}]
+    }
+    set n_right [expr {$x - 0.2}]
+    ring s23_nring ptap $x0 0 $n_right $n_top
+    set base [expr {$n_top + 1.2}]
+    set x [expr {$n_right + 1.0}]
+    foreach name {CZ C3} cell {stage2 stage3} {
+        lassign [row_mim $cell $name $x] x y
+        set base [expr {max($base, $y + 0.8)}]
+    }
+    set right $x
+
+    # channel, then the P row above it with its diffusions aligned on the gate side
+    set order {ibr o3 n3 o2 zg z o1}
+    foreach net $order i [lsearch -all $order *] { set track($net) [expr {$base + 0.8 * $i}] }
+    set p_bottom [expr {$track(o1) + 1.2}]
+    set ::ring_side(bottom) $top
+    set x [expr {$x0 + 4.5}]
+    foreach name {MA MO M3A MRP M3P} cell {stage2 stage2 stage3 stage3 stage3} {
+        set y0 [expr {$p_bottom + 1.3 + [size $cell $name w] / double([size $cell $name nf])}]
+        set x [row_device $cell $name $x $y0 bottom $phase_p]
+    }
+    set p_right [expr {max($x - 0.2, $n_right)}]
+    ring s23_pring ntap $x0 $p_bottom $p_right $top
+    set right [expr {max($right, $p_right)}]
+
+    # Rz along the top, as one stripe with a dummy on each side
+    set rz_y [expr {$top + 4.0}]
+    set rz_x [expr {$x_zg + [size stage2 RZ l] / 2.0 + 1.0}]
+    place [device res_high_po_0p35 w [size stage2 RZ w] l [size stage2 RZ l]] $rz_x $rz_y 90
+    set half [expr {[size stage2 RZ l] / 2.0 + 1.0}]
+    foreach dy {-1.2 1.2} { hwire poly [expr {$rz_y + $dy}] [expr {$rz_x - $half - 1.08}] [expr {$rz_x + $half + 1.08}] 0.35 }
+    foreach x [list $x_zg [expr {$rz_x + $half}]] { via 1 $x $rz_y }
+    hwire m2 $rz_y $x_z [expr {$rz_x + $half}]
+    lappend terms(zg) $x_zg $rz_y
+    lappend terms(z) $x_z $rz_y
+    via 2 $x_zg $rz_y
+    via 2 $x_z $rz_y
+
+    # tracks and risers; ibr down to its pin, o1 up to the o1 run
+    lappend terms(o1) $x_o1 $y_o1
+    lappend terms(ibr) $x_ibr $::edge_bottom
+    foreach net $order {
+        set xs {}
+        foreach {x y} $terms($net) {
+            vwire m3 $x $y $track($net)
+            via 2 $x $track($net)
+            lappend xs $x
+        }
+        set xs [lsort -real $xs]
+        hwire m2 $track($net) [lindex $xs 0] [expr {$net eq "o3" ? $right + 1.0 : [lindex $xs end]}]
+    }
+    via 3 $x_o1 $y_o1
+    pin ibr m3 [expr {$x_ibr - 0.15}] $::edge_bottom [expr {$x_ibr + 0.15}] [expr {$::edge_bottom + 0.6}]
+    tie $x0 $n_right 0
+    tie $x0 $p_right $top
+    return [dict create right $right o3 $track(o3)]
+}
+
+# Stage 4: MN at the bottom and Mf at the top, each in a double ring. Drains fill the half of
+# every finger that faces the out trunk on the right and sources the other half, each with a
+# via array into an m3 band; the source bands go up to the device's own m4 strap, which
+# meets the core's strap only at the supply pin.
+proc output_device {name type x1 y1 top} {
+    set nf [size stage4 $name nf]
+    set fw [expr {[size stage4 $name w] / double($nf)}]
+    set l [size stage4 $name l]
+    set inner [expr {$fw / 2.0 - 0.6}]
+    set x [expr {$x1 + 2.0 + [mos_width $l $nf] / 2.0}]
+    if {$type eq "n"} {
+        set y [expr {$y1 + 2.2 + $fw / 2.0}]
+        mos $name [size stage4 $name model] $fw $l $nf $x $y
+        set s 1
     } else {
-        set bar(d) [expr {$y - $s * ($wf / 2.0 + 0.55)}]
-        set bar(s) $y
+        set y [expr {$top - 1.6 - $fw / 2.0}]
+        mos $name [size stage4 $name model] $fw $l $nf $x $y topc 0
+        set s -1
     }
     for {set k 0} {$k <= $nf} {incr k} {
-        tap_col $name $k $bar([expr {$k % 2 ? "s" : "d"}])
+        set yv [expr {$y + ($k % 2 ? -$s : $s) * ($fw / 4.0)}]
+        via 1 [col_x $name $k] $yv 0.26 $inner
+        via 2 [col_x $name $k] $yv 0.28 [expr {$inner - 0.1}]
     }
-    foreach t {d s} {
-        hwire m2 $bar($t) [col_x $name 0] $riser($t)
-        via 2 $riser($t) $bar($t)
-    }
+    set xa [expr {[col_x $name 0] - 0.1}]
+    set xb [expr {[col_x $name $nf] + 0.2}]
+    set drain [list [expr {$y + $s * 0.2}] [expr {$y + $s * ($fw / 2.0 - 0.05)}]]
+    set source [list [expr {$y - $s * 0.3}] [expr {$y - $s * ($fw / 2.0 - 0.05)}]]
+    rect m3 $xa [lindex $source 0] $xb [lindex $source 1]
+    via 3 [expr {($xa + $xb) / 2}] [expr {$y - $s * ($fw / 4.0 + 0.1)}] [expr {$xb - $xa - 0.2}] [expr {$fw / 2.0 - 0.6}]
 
-    # gate, with the far-side contacts joined round the left end when the kit draws both
-    set yg [gate_y $name $side]
-    hwire m1 $yg [finger_x $name 0] $riser(g) 0.23
-    if {$both} {
-        set yf [gate_y $name [expr {$side eq "top" ? "bottom" : "top"}]]
-        set xl [expr {[col_x $name 0] - 0.5}]
-        hwire m1 $yf $xl [finger_x $name [expr {$nf - 1}]] 0.23
-        vwire m1 $xl $yf $yg 0.23
-        hwire m1 $yg $xl [finger_x $name 0] 0.23
+    # gates: the kit contacts short fingers on alternate sides, joined here round the left
+    set xg [expr {[col_x $name 0] - 0.9}]
+    set yg [gate_y $name [expr {$type eq "n" ? "top" : "bottom"}]]
+    hwire m1 $yg $xg [finger_x $name [expr {$nf - 1}]] 0.23
+    if {$l < 0.26 && $nf > 1} {
+        set yf [gate_y $name bottom]
+        hwire m1 $yf $xg [finger_x $name [expr {$nf - 2}]] 0.23
+        vwire m1 $xg $yf $yg 0.23
     }
-    via 1 $riser(g) $yg
-    via 2 $riser(g) $yg
-    set bar(g) $yg
-    set far [expr {$wf / 2.0 + ($inner ? 0.3 : 0.9)}]
-    if {$both} {
-        set far [expr {$wf / 2.0 + 0.7}]
-    }
-    return [dict create right [expr {$riser(g) + 0.9}] riser [array get riser] bar [array get bar] \
-        near [expr {$wf / 2.0 + 0.7}] far $far]
-}
-
-# A resistor of nx straight high-po stripes in series, its two ends at the stripes' far side
-proc bar_resistor {name w l nx x y side} {
-    global riser_pitch
-    set s [expr {$side eq "top" ? 1 : -1}]
-    set pitch 0.83
-    set x0 [expr {$x + 0.3}]
-    set xc [expr {$x0 + ($nx - 1) * $pitch / 2.0}]
-    place [device res_high_po_0p35 w $w l $l nx $nx] $xc $y
-    set head [expr {$l / 2.0 + 1.1}]
-    set y_near [expr {$y + $s * $head}]
-    set y_far [expr {$y - $s * $head}]
-    for {set i 0} {$i < $nx - 1} {incr i} {
-        set xi [expr {$x0 + $i * $pitch}]
-        set yh [expr {$i % 2 ? $y_near : $y_far}]
-        rect m1 [expr {$xi - 0.12}] [expr {$yh - 0.4}] [expr {$xi + $pitch + 0.12}] [expr {$yh + 0.4}]
-    }
-    set ends [list $x0 [expr {$x0 + ($nx - 1) * $pitch}]]
-    # both ends on one side: their m2 leads are kept apart along the heads
-    if {$nx % 2} {
-        set ye [list $y_near $y_far]
+    via 1 $xg $yg
+    via 2 $xg $yg
+    if {$type eq "n"} {
+        set y2 [expr {$y + $fw / 2.0 + 1.6}]
     } else {
-        set ye [list [expr {$y_near + 0.45}] [expr {$y_near - 0.45}]]
+        set y1 [expr {$y - $fw / 2.0 - 2.0}]
+        set y2 $top
     }
-    set right [expr {[lindex $ends 1] + 0.5}]
-    set riser(d) [riser_x [expr {$right + 0.6}]]
-    set riser(s) [expr {$riser(d) + $riser_pitch}]
-    foreach t {d s} xe $ends yt $ye {
-        via 1 $xe $yt
-        hwire m2 $yt $xe $riser($t)
-        via 2 $riser($t) $yt
-        set bar($t) $yt
-    }
-    set reach [expr {$head + 1.6}]
-    return [dict create right [expr {$riser(s) + 0.9}] riser [array get riser] bar [array get bar] \
-        near $reach far $reach]
+    set x2 [expr {$xb + 1.3}]
+    return [dict create box [list $x1 $y1 $x2 $y2] drain $drain source $source left $xa gate [list $xg $yg]]
 }
 
-# A MIM capacitor in a row slot: the bottom plate (m3) leaves at its right edge, the top plate
-# (m4) over its channel-side edge, clear of the kit's bottom-plate contact on the right.
-proc bar_mim {name w l x y side} {
-    set s [expr {$side eq "top" ? 1 : -1}]
-    set xc [expr {$x + $w / 2.0 + 1.6}]
-    place [device cap_mim_m3_1 w $w l $l] [expr {$xc + 0.73}] $y
-    set right [expr {$xc + $w / 2.0 + 1.66}]
-    set riser(s) [riser_x [expr {$right + 0.6}]]
-    set riser(d) [riser_x [expr {$riser(s) + 0.1}]]
-    hwire m3 $y [expr {$right - 0.5}] $riser(s) 0.6
-    set yt [expr {$y + $s * ($l / 2.0 + 1.0)}]
-    vwire m4 $xc $y $yt 0.6
-    hwire m4 $yt $xc $riser(d) 0.6
-    via 3 $riser(d) $yt
-    set bar(s) $y
-    set bar(d) $yt
-    set reach [expr {$l / 2.0 + 1.6}]
-    return [dict create right [expr {$riser(d) + 0.9}] riser [array get riser] bar [array get bar] \
-        near $reach far $reach]
+proc draw_stage4 {x0 top y_o1 y_o3} {
+    set a [expr {$x0 + 0.4}]
+    set b [expr {$x0 + 1.2}]
+    set x1 [expr {$x0 + 4.2}]
+    set mn [output_device MN n $x1 0 $top]
+    set mf [output_device MF p $x1 0 $top]
+    lassign [dict get $mn box] - - mn_x2 mn_y2
+    lassign [dict get $mf box] - mf_y1 mf_x2
+    if {$y_o1 < $mn_y2 + 3.0 || $y_o1 > $mf_y1 - 3.0} { error "stage 4: the o1 run at $y_o1 misses the gap between MN and Mf" }
+
+    # rings: p-tap and n-well round MN, n-tap and p-tap round Mf
+    set x2 [expr {max($mn_x2, $mf_x2)}]
+    ring mn_ring ptap $x1 0 $x2 $mn_y2
+    well_ring [expr {$x1 - 1.8}] -1.8 [expr {$x2 + 1.8}] [expr {$mn_y2 + 1.8}]
+    ring mf_ring ntap $x1 $mf_y1 $x2 $top
+    ring mf_tap ptap [expr {$x1 - 1.8}] [expr {$mf_y1 - 1.8}] [expr {$x2 + 1.8}] [expr {$top + 1.8}]
+    foreach strap [list $a $b] ring [list $mn_y2 $mf_y1] end [list $top 0] {
+        set yr $ring
+        hwire m2 $yr $strap [expr {$x1 - 1.8}]
+        via 1 [expr {$x1 - 1.8}] $yr
+        via 2 $strap $yr
+        vwire m3 $strap $yr $end 0.4
+        via 3 $strap $end
+    }
+    tie $x1 $x2 0
+    tie $x1 $x2 $top
+
+    # gates: o3 down to MN, o1 up to Mf
+    lassign [dict get $mn gate] xg yg
+    hwire m2 $y_o3 [expr {$x0 - 1.0}] $xg
+    via 2 $xg $y_o3
+    vwire m3 $xg $yg $y_o3
+    lassign [dict get $mf gate] xg yg
+    vwire m3 $xg $yg $y_o1
+    via 3 $xg $y_o1
+
+    # out trunk and the supply pins beside it
+    set xt [expr {$x2 + 3.0}]
+    set xp [expr {$xt + 5.0}]
+    foreach device [list $mn $mf] {
+        lassign [dict get $device drain] ya yb
+        rect m3 [dict get $device left] $ya [expr {$xt + 1.0}] $yb
+        lassign [dict get $device source] ya yb
+        rect m4 [dict get $device left] $ya [expr {$xp + 1.0}] $yb
+    }
+    set t1 [lindex [lsort -real [dict get $mn drain]] 0]
+    set t2 [lindex [lsort -real [dict get $mf drain]] end]
+    rect m3 $xt $t1 [expr {$xt + 4.0}] $t2
+    pin vss m4 $xp -1.5 [expr {$xp + 4.0}] [lindex [lsort -real [dict get $mn source]] end]
+    pin vdd m4 $xp [lindex [lsort -real [dict get $mf source]] 0] [expr {$xp + 4.0}] [expr {$top + 2.5}]
+    set ym [expr {($t1 + $t2) / 2.0}]
+    pin out m3 $xt [expr {$ym - 1.0}] [expr {$xt + 4.0}] [expr {$ym + 1.0}]
+    return [dict create trunk [list $xt $ym] right [expr {$xp + 4.0}] pin [expr {$xp + 2.0}]]
 }
 
-# One row: devices are {name type w l nf drain gate source}, resistors {name res w l nx a b},
-# capacitors {name mim w l 1 top bottom}.
-# Returns the ring box and every terminal as {net x y}.
-proc bar_row {prefix kind devices x0 y side supply} {
-    set ::riser_phase [expr {$kind eq "ptap" ? 0 : $::riser_pitch / 2.0}]
-    set x $x0
-    set terms {}
-    set near 0
-    set far 0
-    foreach d $devices {
-        lassign $d name type w l nf
-        if {$type eq "res"} {
-            set info [bar_resistor ${prefix}_$name $w $l $nf $x $y $side]
-            set nets [list d [lindex $d 5] s [lindex $d 6]]
-        } elseif {$type eq "mim"} {
-            set info [bar_mim ${prefix}_$name $w $l $x $y $side]
-            set nets [list d [lindex $d 5] s [lindex $d 6]]
-        } else {
-            set width [mos_width $l $nf]
-            set info [bar_device ${prefix}_$name $type $w $l $nf [expr {$x + $width / 2.0}] $y $side]
-            set nets [list d [lindex $d 5] g [lindex $d 6] s [lindex $d 7]]
-        }
-        dict for {t net} $nets {
-            lappend terms [list $net [dict get $info riser $t] [dict get $info bar $t]]
-        }
-        set near [expr {max($near, [dict get $info near])}]
-        set far [expr {max($far, [dict get $info far])}]
-        set x [expr {[dict get $info right] + 0.3}]
-    }
-    set x1 [expr {$x0 - 1.0}]
-    set x2 [expr {$x - 0.4}]
-    if {$side eq "top"} {
-        set y1 [expr {$y - $far - 0.5}]
-        set y2 [expr {$y + $near + 0.5}]
-    } else {
-        set y1 [expr {$y - $near - 0.5}]
-        set y2 [expr {$y + $far + 0.5}]
-    }
-    ring ${prefix}_ring $kind [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] [expr {$x2 - $x1}] [expr {$y2 - $y1}]
-
-    # supply risers end on the ring side that faces the channel
-    set edge [expr {$side eq "top" ? $y2 : $y1}]
-    set kept {}
-    foreach term $terms {
-        lassign $term net xr yr
-        if {$net eq $supply} {
-            vwire m3 $xr $yr $edge 0.3
-            via 2 $xr $edge
-            via 1 $xr $edge
-        } else {
-            lappend kept $term
-        }
-    }
-    return [dict create box [list $x1 $y1 $x2 $y2] terms $kept]
-}
-
-# The channel: an m2 track a net, and every riser brought to its track
-proc channel {terms y0 order {reach {}}} {
-    set i 0
-    foreach net $order {
-        set track($net) [expr {$y0 + 0.8 * $i}]
-        set xs($net) {}
-        incr i
-    }
-    foreach term $terms {
-        lassign $term net xr yr
-        vwire m3 $xr $yr $track($net) 0.3
-        via 2 $xr $track($net)
-        lappend xs($net) $xr
-    }
-    foreach net $order {
-        set ends [concat $xs($net) [expr {[dict exists $reach $net] ? [dict get $reach $net] : {}}]]
-        set ends [lsort -real $ends]
-        hwire m2 $track($net) [lindex $ends 0] [lindex $ends end]
-    }
-    return [array get track]
-}
-
-# Stages 2 to 4: N rows below the channel, P rows above, the output devices in rings of
-# their own beside the others. The channel tracks of o1, out and ibr reach the left edge.
-proc draw_stages {} {
-    global stages_n stages_p output_n output_p
-    block ota4_stages
-    set order {o1 out ibr z zg o2 n3 o3}
-
-    set n [bar_row sn ptap $stages_n 0 0 top vss]
-    set x [expr {[lindex [dict get $n box] 2] + 1.6}]
-    set mn [bar_row sm ptap $output_n $x 0 top vss]
-    set n_top [expr {max([lindex [dict get $n box] 3], [lindex [dict get $mn box] 3])}]
-    set ch_y [expr {$n_top + 1.2}]
-    set ch_top [expr {$ch_y + 0.8 * ([llength $order] - 1)}]
-
-    # P rows sit so that their ring bottoms clear the channel
-    set probe_p 0
-    foreach d [concat $stages_p $output_p] {
-        lassign $d name type w l nf
-        set probe_p [expr {max($probe_p, double($w) / $nf / 2.0 + 0.32 + 1.2)}]
-    }
-    set y_p [expr {$ch_top + 1.2 + $probe_p}]
-    set p [bar_row sp ntap $stages_p 0 $y_p bottom vdd]
-    set x [expr {[lindex [dict get $p box] 2] + 3.0}]
-    set mf [bar_row sf ntap $output_p $x $y_p bottom vdd]
-
-    set terms [concat [dict get $n terms] [dict get $mn terms] [dict get $p terms] [dict get $mf terms]]
-    set tracks [channel $terms $ch_y $order {o1 -2.0 out -3.0 ibr -4.0}]
-    set boxes [list [dict get $n box] [dict get $mn box] [dict get $p box] [dict get $mf box]]
-    return [dict create tracks $tracks boxes $boxes]
-}
-
-# Miller capacitor: MIM units with their bottom plates (o1) joined in one m3 sheet and
-# their top plates (out) strapped on m5. Returns the sheet and strap corners.
-proc draw_cm {} {
+# Miller capacitor: the units' bottom plates make one m3 sheet (out) under the top plates,
+# which an m5 strap joins (o1); o1 arrives on m4 at the left column
+proc draw_cm {x0 yc y_o1 trunk} {
     global cm_w cm_l cm_nx cm_ny
-    block ota4_cm
-    place [device cap_mim_m3_1 w $cm_w l $cm_l nx $cm_nx ny $cm_ny] 0 0
     set dx [expr {$cm_w + 3.06}]
     set dy [expr {$cm_l + 1.6}]
     set width [expr {$cm_nx * ($cm_w + 1.86) + ($cm_nx - 1) * 1.2}]
     set height [expr {$cm_ny * ($cm_l + 0.4) + ($cm_ny - 1) * 1.2}]
-    rect m3 [expr {-$width / 2}] [expr {-$height / 2}] [expr {$width / 2}] [expr {$height / 2}]
-
-    # the plate of each unit sits left of its cell centre, beside its bottom-plate contact
+    set xc [expr {$x0 + $width / 2.0}]
+    place [device cap_mim_m3_1 w $cm_w l $cm_l nx $cm_nx ny $cm_ny] $xc $yc
+    rect m3 $x0 [expr {$yc - $height / 2}] [expr {$x0 + $width}] [expr {$yc + $height / 2}]
     set xs {}
     set ys {}
-    for {set i 0} {$i < $cm_nx} {incr i} {
-        lappend xs [expr {($i - ($cm_nx - 1) / 2.0) * $dx - 0.73}]
-    }
-    for {set j 0} {$j < $cm_ny} {incr j} {
-        lappend ys [expr {($j - ($cm_ny - 1) / 2.0) * $dy}]
-    }
+    for {set i 0} {$i < $cm_nx} {incr i} { lappend xs [expr {$xc + ($i - ($cm_nx - 1) / 2.0) * $dx - 0.73}] }
+    for {set j 0} {$j < $cm_ny} {incr j} { lappend ys [expr {$yc + ($j - ($cm_ny - 1) / 2.0) * $dy}] }
+    if {[tcl::mathfunc::min {*}[lmap y $ys {expr {abs($y - $y_o1)}}]] > $cm_l / 2.0 - 1.0} { error "Cm: the o1 run misses the top plates" }
     foreach x $xs {
-        foreach y $ys {
-            setbox [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
-            sky130::via4_draw
-        }
+        foreach y $ys { via 4 $x $y 3.0 3.0 }
     }
-    rect m5 [expr {[lindex $xs 0] - 1.8}] [expr {[lindex $ys 0] - 1.8}] \
-        [expr {[lindex $xs end] + 1.8}] [expr {[lindex $ys end] + 1.8}]
-    return [list [expr {-$width / 2}] [expr {-$height / 2}] [expr {$width / 2}] [expr {$height / 2}]]
+    rect m5 [expr {[lindex $xs 0] - 1.8}] [expr {[lindex $ys 0] - 1.8}] [expr {[lindex $xs end] + 1.8}] [expr {[lindex $ys end] + 1.8}]
+    lassign $trunk xt ym
+    hwire m3 $ym $xt $x0 2.0
+    return [list [expr {[lindex $xs 0] - $cm_w / 2.0 + 1.0}] [expr {$x0 + $width}] [expr {$yc + $height / 2}]]
 }
 
-# Top cell: Cm over the trim arrays, stage 1 right of the switches
-proc offset {box dx dy} {
-    lassign $box x1 y1 x2 y2
-    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-}
-
-proc draw_top {trim stage1 cm stages} {
-    block ota4
-    set nring [dict get $trim nring]
-    set pring [dict get $trim pring]
-    set bottom [lindex $nring 1]
-    set top [lindex $pring 3]
-
-    place ota4_trim 0 0
-    set cm_x [expr {([lindex $nring 0] + [lindex $nring 2]) / 2.0}]
-    set cm_y [expr {([lindex $nring 1] + [lindex $pring 3]) / 2.0}]
-    place ota4_cm $cm_x $cm_y
-    set s1_x [expr {[dict get $trim right] + 3.0 - [lindex [dict get $stage1 pring] 0]}]
-    set s1_y [expr {$bottom - [lindex [dict get $stage1 pring] 1]}]
-    place ota4_stage1 $s1_x $s1_y
-    set s1_pring [offset [dict get $stage1 pring] $s1_x $s1_y]
-    set s1_nring [offset [dict get $stage1 nring] $s1_x $s1_y]
-    set spine [dict get $stage1 spines]
-
-    # stages 2 to 4 right of stage 1, their lowest ring on the common bottom line
-    set boxes [dict get $stages boxes]
-    set low [lindex [lsort -real [lmap b $boxes {lindex $b 1}]] 0]
-    set st_x [expr {[dict get $stage1 right] + $s1_x + 5.5}]
-    set st_y [expr {$bottom - $low}]
-    place ota4_stages $st_x $st_y
-    set boxes [lmap b $boxes {offset $b $st_x $st_y}]
-    set st_right [lindex [lsort -real [lmap b $boxes {lindex $b 2}]] end]
-    set st_top [lindex [lsort -real [lmap b $boxes {lindex $b 3}]] end]
-    set track [dict get $stages tracks]
-    dict for {net y} $track {
-        dict set track $net [expr {$y + $st_y}]
-    }
-
-    set edge_b [expr {$bottom - 1.5}]
-    set edge_t [expr {max($top, $st_top) + 1.5}]
-    set edge_r [expr {$st_right + 1.0}]
-
-    # o1: Cm bottom-plate contacts, trim switches and stage 1 on one m4 run, which crosses
-    # stage 1 between its rings to keep clear of the input pair
-    set cm_box [offset $cm $cm_x $cm_y]
-    set y_o1 [expr {[dict get $stage1 gap] + $s1_y}]
-    set row [expr {round(($y_o1 - $cm_y) / ($::cm_l + 1.6) + ($::cm_ny - 1) / 2.0)}]
-    set row_y [expr {$cm_y + ($row - ($::cm_ny - 1) / 2.0) * ($::cm_l + 1.6)}]
-    if {$row < 0 || $row >= $::cm_ny || abs($y_o1 - $row_y) > $::cm_l / 2.0 - 1.0} {
-        error "the o1 run at y = $y_o1 misses the bottom-plate contacts of Cm"
-    }
-    set x_sw [dict get $trim o1]
-    set x_s1 [expr {[dict get $spine o1] + $s1_x}]
-    set x_st [expr {$st_x - 2.0}]
-    hwire m4 $y_o1 [expr {[lindex $cm_box 2] - 0.5}] $x_st 0.6
-    vwire m3 $x_sw [dict get $trim o1_y] $y_o1 0.4
-    via 3 $x_sw $y_o1
-    via 3 $x_s1 $y_o1
-    via 2 $x_st [dict get $track o1]
-    vwire m3 $x_st [dict get $track o1] $y_o1 0.4
-    via 3 $x_st $y_o1
-
-    # out: the stages' out track up to m5 and over to the top plates of Cm
-    set x_out [expr {$st_x - 3.0}]
-    via 2 $x_out [dict get $track out]
-    vwire m3 $x_out [dict get $track out] $cm_y 0.4
-    via 3 $x_out $cm_y
-    setbox [expr {$x_out - 0.9}] [expr {$cm_y - 0.9}] [expr {$x_out + 0.9}] [expr {$cm_y + 0.9}]
-    paint m4
-    setbox [expr {$x_out - 0.7}] [expr {$cm_y - 0.7}] [expr {$x_out + 0.7}] [expr {$cm_y + 0.7}]
-    sky130::via4_draw
-    hwire m5 $cm_y $cm_x $x_out 1.6
-
-    # vss along the bottom ring sides, vdd over the top
-    hwire m1 $bottom [lindex $nring 0] $st_right 0.5
-    set x_vdd [expr {[lindex $s1_nring 0] + 2.0}]
-    set y_vdd [expr {$edge_t - 0.9}]
-    hwire m2 $y_vdd [lindex $pring 0] $st_right 0.6
-    foreach x [list [expr {[lindex $pring 0] + 1.0}] [expr {[lindex $pring 2] - 1.0}]] {
-        vwire m2 $x $y_vdd $top 0.6
-        via 1 $x $top
-    }
-    vwire m2 $x_vdd $y_vdd [lindex $s1_nring 3] 0.6
-    via 1 $x_vdd [lindex $s1_nring 3]
-    foreach b $boxes net {vss vss vdd vdd} {
-        lassign $b x1 y1 x2 y2
-        if {$net eq "vdd"} {
-            vwire m2 [expr {$x2 - 1.0}] $y2 $y_vdd 0.6
-            via 1 [expr {$x2 - 1.0}] $y2
-        } else {
-            vwire m1 [expr {$x1 + 1.0}] $bottom $y1 0.5
-        }
-    }
-
-    # ports
-    foreach {name x} [dict get $trim inputs] {
-        vwire m3 $x $edge_b [dict get $trim bottom] 0.4
-        pin $name m3 [expr {$x - 0.2}] $edge_b [expr {$x + 0.2}] [expr {$edge_b + 0.6}]
-    }
-    set x [dict get $trim ibt]
-    vwire m3 $x $edge_b $bottom 0.4
-    pin ibt m3 [expr {$x - 0.2}] $edge_b [expr {$x + 0.2}] [expr {$edge_b + 0.6}]
-    foreach net {inp inn ib1} {
-        set x [expr {[dict get $spine $net] + $s1_x}]
-        vwire m3 $x [lindex $s1_pring 3] $edge_t 0.4
-        pin $net m3 [expr {$x - 0.2}] [expr {$edge_t - 0.6}] [expr {$x + 0.2}] $edge_t
-    }
-    pin vss m1 [lindex $nring 0] [expr {$bottom - 0.25}] [expr {[lindex $nring 0] + 2.0}] [expr {$bottom + 0.25}]
-    pin vdd m2 [lindex $pring 0] [expr {$y_vdd - 0.3}] [expr {[lindex $pring 0] + 2.0}] [expr {$y_vdd + 0.3}]
-    set x [expr {$st_x - 4.0}]
-    via 2 $x [dict get $track ibr]
-    vwire m3 $x [dict get $track ibr] $edge_t 0.4
-    pin ibr m3 [expr {$x - 0.2}] [expr {$edge_t - 0.6}] [expr {$x + 0.2}] $edge_t
-    set x [expr {[lindex $cm_box 0] + 2.0}]
-    pin out m5 [expr {$cm_x - 1.0}] [expr {$cm_y - 1.0}] [expr {$cm_x + 1.0}] [expr {$cm_y + 1.0}]
-    return [list [lindex $nring 0] $edge_b $edge_r $edge_t]
-}
+# Floorplan, left to right: trim, stage 1, stages 2 and 3, stage 4 with the pins, Cm.
+# The vss strap runs along the bottom and the vdd strap along the top; o1 crosses on m4.
+set edge_bottom -3.0
+set risers {}
+set stubs {}
 
 # Magic ends with status 0 after a script error, so the script catches its own
 if {[catch {
     drc off
+    cellname create ota4
+    load ota4
     set trim [draw_trim]
-    set stage1 [draw_stage1]
-    set cm [draw_cm]
-    set stages [draw_stages]
-    set outline [draw_top $trim $stage1 $cm $stages]
-    puts "ota4 outline [lmap v $outline {format %.2f $v}] um"
+    set top [dict get $trim top]
+    set stage1 [draw_stage1 [expr {[dict get $trim right] + 3.0}] $top]
+    set y_o1 [expr {[lindex [dict get $stage1 gap] 0] + 2.5}]
+    set stages [draw_stages [expr {[dict get $stage1 right] + 2.0}] $top $y_o1]
+    set stage4 [draw_stage4 [expr {[dict get $stages right] + 2.0}] $top $y_o1 [dict get $stages o3]]
+    set cm [draw_cm [expr {[dict get $stage4 right] + 2.0}] [expr {$top / 2.0}] $y_o1 [dict get $stage4 trunk]]
+
+    # o1 run
+    set x [dict get $trim o1]
+    vwire m3 $x [dict get $trim o1_y] $y_o1 0.4
+    via 3 $x $y_o1
+    via 3 [dict get $stage1 o1] $y_o1
+    hwire m4 $y_o1 $x [lindex $cm 0] 0.6
+
+    # supply straps
+    set x [dict get $stage4 pin]
+    rect m4 -1.5 -1.5 $x 1.0
+    rect m4 -1.5 [expr {$top - 1.0}] $x [expr {$top + 2.5}]
+    puts [format "ota4: %.1f um x %.1f um, o1 run at %.2f um" [expr {[lindex $cm 1] + 1.5}] [expr {$top + 8.0}] $y_o1]
     file mkdir build/layout
     gds write build/layout/ota4.gds
 } problem]} {
