@@ -1,12 +1,12 @@
-# loopl.tcl: runs benches/loopl.sp on the core with Cm's top plate brought out as port cmt
+# loopl.tcl: runs benches/loopl.sp on the core with the out plate of Cm brought out as port cmt
 
 namespace eval loopl {
     variable failure_re {(?i)no convergence|singular matrix|timestep too small|simulation\(s\) aborted|iteration limit reached|error|failed}
     variable figures {loc_fc_mhz loc_pm_deg loc_gm_db}
 }
 
-# Cm's units are the MIM capacitors from out to o1 in subcircuit ota4; each of them moves to
-# the new port cmt. A netlist with no such unit, or no ota4, is refused.
+# Cm's units are the MIM capacitors from o1 (top plate) to out in subcircuit ota4; each of them
+# moves its out terminal to the new port cmt. A netlist with no such unit, or no ota4, is refused.
 proc loopl::open_core {text} {
     set out {}
     set inside 0
@@ -19,8 +19,8 @@ proc loopl::open_core {text} {
             append line " cmt"
         } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
             set inside 0
-        } elseif {$inside && [regexp -nocase {^(x\S+)\s+out\s+o1\s+(sky130_fd_pr__cap_mim_m3_1\s.*)$} $line -> name rest]} {
-            set line "$name cmt o1 $rest"
+        } elseif {$inside && [regexp -nocase {^(x\S+)\s+o1\s+out\s+(sky130_fd_pr__cap_mim_m3_1\s.*)$} $line -> name rest]} {
+            set line "$name o1 cmt $rest"
             incr moved
         }
         lappend out $line

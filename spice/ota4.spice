@@ -7,5 +7,5 @@ x3 vdd vss o2 o3 ibr stage3
 x4 vdd vss o1 o3 out stage4
 
 * Cm, six 27 um x 27 um MIM units (~8.9 pF)
-XCM out o1 sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=6 m=6
+XCM o1 out sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=6 m=6
 .ends ota4
