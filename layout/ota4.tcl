@@ -84,6 +84,12 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# Net name without a port, for the coupling report
+proc name {net layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $net c $layer
+}
+
 proc place {cell x y {turn {}}} {
     box values 0 0 0 0
     getcell $cell {*}$turn child 0 0 parent [um $x] [um $y]
@@ -278,9 +284,9 @@ proc draw_stage1 {x0 top} {
     set xl [expr {$x0 + 1.0}]
 
     # rows
-    set y_tail [expr {1.3 + $tail_fw / 2.0}]
-    set y_pair1 [expr {$y_tail + ($tail_fw + $pair_fw) / 2.0 + 3.4}]
-    set y_pair2 [expr {$y_pair1 + $pair_fw + 3.4}]
+    set y_pair1 [expr {1.3 + $pair_fw / 2.0}]
+    set y_tail [expr {$y_pair1 + ($pair_fw + $tail_fw) / 2.0 + 3.4}]
+    set y_pair2 [expr {$y_tail + ($tail_fw + $pair_fw) / 2.0 + 3.4}]
     set y_load2 [expr {$top - 1.3 - $load_fw / 2.0}]
     set y_load1 [expr {$y_load2 - $load_fw - 1.8}]
     set tail [mos_row tail [size stage1 M5 model] $tail_fw [size stage1 M5 l] $xl $y_tail {d R T T R d}]
@@ -302,8 +308,8 @@ proc draw_stage1 {x0 top} {
     set nring_bottom [expr {$y_load1 - $load_fw / 2.0 - 1.3}]
     ring s1_pring ptap $x0 0 $x2 $pring_top
     ring s1_nring ntap $x0 $nring_bottom $x2 $top
-    tap_strip ptap $x0 $x2 [expr {$y_tail + $tail_fw / 2.0 + 1.7}]
     tap_strip ptap $x0 $x2 [expr {$y_pair1 + $pair_fw / 2.0 + 1.7}]
+    tap_strip ptap $x0 $x2 [expr {$y_tail + $tail_fw / 2.0 + 1.7}]
 
     # spines: inp and inn each between two vss shields, so o1, d1 and ib1 reach both alike
     set x [expr {$x2 + 1.2}]
@@ -313,7 +319,7 @@ proc draw_stage1 {x0 top} {
         set x [expr {$x + 0.8}]
     }
 
-    # pair rows: A is M1 (o1, inp), B is M2 (d1, inn); o1 and d1 swap sides in the second row
+    # pair rows: A is M1 (o1, inp), B is M2 (d1, inn); o1 faces the tail row in both
     foreach row [list $pair1 $pair2] flip {1 -1} {
         set y [dict get $::dev([lindex $row 0]) y]
         set track(o1) [expr {$y + 1.2 * $flip}]
@@ -332,13 +338,18 @@ proc draw_stage1 {x0 top} {
         }
     }
 
-    # tail row: R is M6 (ib1 diode), T is M5
+    # tail row between the pair rows: R is M6 (ib1 diode), T is M5; ib1 on both gate sides
     set y $y_tail
-    foreach name [of R $tail] { tap_cols $name 0 [expr {$y + 1.2}]; tap_cols $name 1 $y; tap_gates $name top }
-    foreach name [of T $tail] { tap_cols $name 0 [expr {$y - 1.2}]; tap_cols $name 1 $y; tap_gates $name top }
+    foreach name $tail {
+        if {[string match *_d $name]} { continue }
+        tap_cols $name 0 [expr {[string match *_R $name] ? $y + 1.2 : $y - 1.2}]
+        tap_cols $name 1 $y
+        tap_gates $name top
+        tap_gates $name bottom
+    }
     dummy_tie [lindex $tail 0] $x0
     dummy_tie [lindex $tail end] $x2
-    foreach net {ib1 ib1 tail} yt [list [gate_y [lindex $tail 1] top] [expr {$y + 1.2}] [expr {$y - 1.2}]] {
+    foreach net {ib1 ib1 ib1 tail} yt [list [gate_y [lindex $tail 1] top] [gate_y [lindex $tail 1] bottom] [expr {$y + 1.2}] [expr {$y - 1.2}]] {
         hwire m2 $yt $xl $spine($net)
         via 2 $spine($net) $yt
         lappend reach($net) $yt
@@ -369,6 +380,7 @@ proc draw_stage1 {x0 top} {
         set ys [lsort -real $reach($net)]
         vwire m3 $spine($net) [lindex $ys 0] [lindex $ys end] 0.4
     }
+    name d1 m3 $spine(d1) [lindex [lsort -real $reach(d1)] end]
     foreach net {ib1 inp inn} {
         vwire m3 $spine($net) $::edge_bottom [lindex [lsort -real $reach($net)] end] 0.4
         pin $net m3 [expr {$spine($net) - 0.2}] $::edge_bottom [expr {$spine($net) + 0.2}] [expr {$::edge_bottom + 0.6}]
@@ -618,6 +630,7 @@ proc draw_trim {} {
         vwire m3 $lane($net) [lindex $ys 0] [lindex $ys end] 0.4
     }
     vwire m3 $lane(pd) [lindex $n_box 1] [lindex $p_box 3] 0.4
+    name pd m3 $lane(pd) [lindex $n_box 3]
     vwire m3 $lane(ibt) $::edge_bottom [lindex $n_box 3] 0.4
     pin ibt m3 [expr {$lane(ibt) - 0.2}] $::edge_bottom [expr {$lane(ibt) + 0.2}] [expr {$::edge_bottom + 0.6}]
     tie -1.0 [lindex $n_box 2] 0
@@ -744,6 +757,7 @@ proc draw_stages {x0 top y_o1} {
         }
         set xs [lsort -real $xs]
         hwire m2 $track($net) [lindex $xs 0] [expr {$net eq "o3" ? $right + 1.0 : [lindex $xs end]}]
+        name $net m2 [lindex $xs 0] $track($net)
     }
     via 3 $x_o1 $y_o1
     pin ibr m3 [expr {$x_ibr - 0.15}] $::edge_bottom [expr {$x_ibr + 0.15}] [expr {$::edge_bottom + 0.6}]
@@ -909,6 +923,7 @@ if {[catch {
     via 3 $x $y_o1
     via 3 [dict get $stage1 o1] $y_o1
     hwire m4 $y_o1 $x [lindex $cm 0] 0.6
+    name o1 m4 $x $y_o1
 
     # supply straps
     set x [dict get $stage4 pin]
