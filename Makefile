@@ -60,6 +60,14 @@ layout: build/netlist/ota4_lvs.spice
 	test -s build/layout/ota4.gds
 	$${PYTHON_EXE:-python3} layout/png.py
 
+# Extracted coupling into the trim's reference gates and the inputs, and Rz as drawn against
+# the schematic's (capacitance-only extraction, as in sign-off)
+.PHONY: coupling
+coupling: layout
+	set -o pipefail; magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/coupling.tcl </dev/null | grep '^coupling'
+	{ head -1 layout/rz.sp; echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; tail -n +2 layout/rz.sp; } > build/layout/coupling/rz.sp
+	set -o pipefail; ngspice -b build/layout/coupling/rz.sp 2>&1 | grep '^rz'
+
 build/netlist/ota4_lvs.spice: spice/ota4.spice scripts/lvsnet.sh $(CELLS:%=build/netlist/%.spice)
 	sh scripts/lvsnet.sh
 

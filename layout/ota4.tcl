@@ -671,23 +671,30 @@ proc row_device {cell name x y0 side phase} {
     return [expr {$xg + 0.9}]
 }
 
-# A MIM capacitor beside the N row: bottom plate down to the vss strap, top plate up to its track
-proc row_mim {cell name x} {
+# A MIM capacitor beside the N row: the bottom plate down to the vss strap, the top plate out
+# on m4 to a riser at xt, either over its top edge or, with xt on its left, beside it. The
+# riser keeps the 1.34 um from the plate that the kit asks of unrelated m3.
+proc row_mim {cell name xt side} {
     lassign [size $cell $name nodes] top_net
     set w [size $cell $name w]
     set l [size $cell $name l]
-    set xt [riser_x [expr {$x + $w / 2.0 + 0.2}] $::phase_n]
-    set xc [expr {$xt + 0.73}]
     set yc [expr {1.8 + $l / 2.0 + 0.2}]
+    if {$side eq "left"} {
+        set xc [expr {$xt + 2.3 + $w / 2.0}]
+        set yv $yc
+        hwire m4 $yc $xt [expr {$xc - 0.73}] 0.6
+    } else {
+        set xc [expr {$xt + 0.73}]
+        set yv [expr {$yc + $l / 2.0 + 1.7}]
+        vwire m4 $xt $yc $yv 0.6
+    }
     place [device cap_mim_m3_1 w $w l $l] $xc $yc
     vwire m3 $xc -0.2 [expr {$yc - $l / 2.0}] 1.0
     via 3 $xc -0.2 0.8 0.8
-    set yv [expr {$yc + $l / 2.0 + 1.7}]
-    vwire m4 $xt $yc $yv 0.6
     via 3 $xt $yv
     lappend ::terms($top_net) $xt $yv
     lappend ::risers $xt
-    return [list [expr {$xc + $w / 2.0 + 2.5}] [expr {$yv + 0.4}]]
+    return [expr {$xc + $w / 2.0 + 2.5}]
 }
 
 proc draw_stages {x0 top y_o1} {
@@ -696,32 +703,29 @@ proc draw_stages {x0 top y_o1} {
     set phase_p [expr {$x0 + 0.7}]
     set x_zg [expr {$x0 + 0.7}]
     set x_z [expr {$x0 + 2.1}]
-    set x_o1 [expr {$x0 + 3.5}]
-    set x_ibr [expr {$x0 + 1.4}]
-    lappend ::risers $x_zg $x_z $x_o1 $x_ibr
+    lappend ::risers $x_zg $x_z
 
-    # N row and its capacitors
+    # N row between its capacitors: CZ on the left under the zg riser, C3 on the right
     set ::ring_side(top) 0
-    set x [expr {$x0 + 4.5}]
+    set n_left [expr {[row_mim stage2 CZ $x_zg left] - 1.0}]
+    set x [expr {$n_left + 1.0}]
     set n_top 0
     foreach name {MZ MB M3B M3C} cell {stage2 stage2 stage3 stage3} {
         set x [row_device $cell $name $x 1.3 top $::phase_n]
         set n_top [expr {max($n_top, [gate_y $name top] + 1.0)}]
     }
     set n_right [expr {$x - 0.2}]
-    ring s23_nring ptap $x0 0 $n_right $n_top
+    ring s23_nring ptap $n_left 0 $n_right $n_top
+    set x [row_mim stage3 C3 [riser_x [expr {$n_right + 2.2}] $::phase_n] up]
+    set x_ibr [riser_x $x $::phase_n]
+    lappend ::risers $x_ibr
+    set right [expr {$x_ibr + 0.5}]
     set base [expr {$n_top + 1.2}]
-    set x [expr {$n_right + 1.0}]
-    foreach name {CZ C3} cell {stage2 stage3} {
-        lassign [row_mim $cell $name $x] x y
-        set base [expr {max($base, $y + 0.8)}]
-    }
-    set right $x
 
     # channel, then the P row above it with its diffusions aligned on the gate side
-    set order {ibr o3 n3 o2 zg z o1}
+    set order {o3 zg n3 ibr z o2}
     foreach net $order i [lsearch -all $order *] { set track($net) [expr {$base + 0.8 * $i}] }
-    set p_bottom [expr {$track(o1) + 1.2}]
+    set p_bottom [expr {$track(o2) + 1.2}]
     set ::ring_side(bottom) $top
     set x [expr {$x0 + 4.5}]
     foreach name {MA MO M3A MRP M3P} cell {stage2 stage2 stage3 stage3 stage3} {
@@ -745,8 +749,10 @@ proc draw_stages {x0 top y_o1} {
     via 2 $x_zg $rz_y
     via 2 $x_z $rz_y
 
-    # tracks and risers; ibr down to its pin, o1 up to the o1 run
-    lappend terms(o1) $x_o1 $y_o1
+    # MA's gate straight up to the o1 run; tracks and risers, ibr down to its pin
+    lassign $terms(o1) x y
+    vwire m3 $x $y $y_o1
+    via 3 $x $y_o1
     lappend terms(ibr) $x_ibr $::edge_bottom
     foreach net $order {
         set xs {}
@@ -759,9 +765,8 @@ proc draw_stages {x0 top y_o1} {
         hwire m2 $track($net) [lindex $xs 0] [expr {$net eq "o3" ? $right + 1.0 : [lindex $xs end]}]
         name $net m2 [lindex $xs 0] $track($net)
     }
-    via 3 $x_o1 $y_o1
     pin ibr m3 [expr {$x_ibr - 0.15}] $::edge_bottom [expr {$x_ibr + 0.15}] [expr {$::edge_bottom + 0.6}]
-    tie $x0 $n_right 0
+    tie $n_left $n_right 0
     tie $x0 $p_right $top
     return [dict create right $right o3 $track(o3)]
 }
