@@ -654,18 +654,19 @@ proc row_device {cell name x y0 side phase} {
     mos $name [size $cell $name model] $fw $l $nf [expr {$x + $width / 2.0}] $y [expr {$side eq "top" ? "botc" : "topc"}] 0
     set xd [riser_x [expr {$x + $width + 0.6}] $phase]
     set xg [expr {$xd + 1.4}]
-    for {set k 0} {$k <= $nf} {incr k 2} { via 1 [col_x $name $k] $y }
+    set yd [expr {$fw > 1.5 ? $y + ($side eq "top" ? 1 : -1) * ($fw / 2.0 - 0.45) : $y}]
+    for {set k 0} {$k <= $nf} {incr k 2} { via 1 [col_x $name $k] $yd }
     for {set k 1} {$k <= $nf} {incr k 2} {
         tap_col $name $k $::ring_side($side) 0
         lappend ::stubs [col_x $name $k]
     }
-    hwire m2 $y [col_x $name 0] $xd
-    via 2 $xd $y
+    hwire m2 $yd [col_x $name 0] $xd
+    via 2 $xd $yd
     set yg [gate_y $name $side]
     hwire m1 $yg [finger_x $name 0] $xg 0.23
     via 1 $xg $yg
     via 2 $xg $yg
-    lappend ::terms($drain) $xd $y
+    lappend ::terms($drain) $xd $yd
     lappend ::terms($gate) $xg $yg
     lappend ::risers $xd $xg
     return [expr {$xg + 0.9}]
@@ -716,10 +717,9 @@ proc draw_stages {x0 top y_o1} {
     }
     set n_right [expr {$x - 0.2}]
     ring s23_nring ptap $n_left 0 $n_right $n_top
-    set x [row_mim stage3 C3 [riser_x [expr {$n_right + 2.2}] $::phase_n] up]
-    set x_ibr [riser_x $x $::phase_n]
+    set x_ibr [riser_x [expr {$n_right + 0.6}] $::phase_n]
+    set right [row_mim stage3 C3 [riser_x [expr {$x_ibr + 2.5}] $::phase_n] up]
     lappend ::risers $x_ibr
-    set right [expr {$x_ibr + 0.5}]
     set base [expr {$n_top + 1.2}]
 
     # channel, then the P row above it with its diffusions aligned on the gate side
