@@ -4,7 +4,7 @@
 set cm_nx 3
 set cm_ny 2
 
-# Schematic sizes
+# Schematic sizes: every instance's nodes, model and numeric parameters
 proc read_cell {cell} {
     set f [open build/netlist/$cell.spice]
     set text [string map {"\n+" " "} [read $f]]
@@ -21,55 +21,33 @@ proc read_cell {cell} {
                 lappend nodes $word
             }
         }
-        dict set params model [string map {sky130_fd_pr__ {}} [lindex $nodes end]]
-        dict set params nodes [lrange $nodes 0 end-1]
-        dict set devices $name $params
+        dict set devices $name [dict merge $params [dict create model [string map {sky130_fd_pr__ {}} [lindex $nodes end]] nodes [lrange $nodes 0 end-1]]]
     }
     return $devices
 }
 
-foreach cell {stage1 trim stage2 stage3 stage4} {
-    set netlist($cell) [read_cell $cell]
-}
-
-proc size {cell name key} {
-    return [dict get $::netlist($cell) $name $key]
-}
-
-proc count {cell pattern} {
+foreach cell {stage1 trim stage2 stage3 stage4} { set netlist($cell) [read_cell $cell] }
+proc size {cell name key} { dict get $::netlist($cell) $name $key }
+proc count {pattern} {
     set total 0
-    dict for {name params} $::netlist($cell) {
-        if {[string match $pattern $name]} { incr total [dict get $params m] }
-    }
+    dict for {name params} $::netlist(trim) { if {[string match $pattern $name]} { incr total [dict get $params m] } }
     return $total
 }
-
 set f [open spice/ota4.spice]
 regexp -line {^XCM\s.*\sW=(\S+)\s+L=(\S+)} [read $f] -> cm_w cm_l
 close $f
 
-# Shapes
+# Shapes, vias from the kit's own procedures (as many cuts as the box holds), ports and names
 proc um {v} { format %.3fum [expr {round($v * 200.0) / 200.0}] }
+proc setbox {x1 y1 x2 y2} { box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]] }
+proc rect {layer args} { setbox {*}$args; paint $layer }
+proc hwire {layer y x1 x2 {w 0.3}} { rect $layer [expr {min($x1, $x2) - $w / 2}] [expr {$y - $w / 2}] [expr {max($x1, $x2) + $w / 2}] [expr {$y + $w / 2}] }
+proc vwire {layer x y1 y2 {w 0.3}} { rect $layer [expr {$x - $w / 2}] [expr {min($y1, $y2) - $w / 2}] [expr {$x + $w / 2}] [expr {max($y1, $y2) + $w / 2}] }
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {w 0.3}} {
-    rect $layer [expr {min($x1, $x2) - $w / 2}] [expr {$y - $w / 2}] [expr {max($x1, $x2) + $w / 2}] [expr {$y + $w / 2}]
-}
-
-proc vwire {layer x y1 y2 {w 0.3}} {
-    rect $layer [expr {$x - $w / 2}] [expr {min($y1, $y2) - $w / 2}] [expr {$x + $w / 2}] [expr {max($y1, $y2) + $w / 2}]
-}
-
-# Vias from the kit's own procedures, which draw as many cuts as the box holds
 proc via {level x y {w 0} {h 0}} {
-    set least [dict get {1 0.26 2 0.28 3 0.32 4 1.18} $level]
-    set w [expr {max($w, $least) / 2}]
-    set h [expr {max($h, $least) / 2}]
-    box values [um [expr {$x - $w}]] [um [expr {$y - $h}]] [um [expr {$x + $w}]] [um [expr {$y + $h}]]
+    set w [expr {max($w, [dict get {1 0.26 2 0.28 3 0.32 4 1.18} $level]) / 2}]
+    set h [expr {max($h, [dict get {1 0.26 2 0.28 3 0.32 4 1.18} $level]) / 2}]
+    setbox [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
     sky130::via${level}_draw
 }
 
@@ -78,102 +56,76 @@ proc stack {x y} {
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# Net name without a port, for the coupling report
-proc name {net layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $net c $layer
-}
-
-proc place {cell x y {turn {}}} {
-    box values 0 0 0 0
-    getcell $cell {*}$turn child 0 0 parent [um $x] [um $y]
-}
+proc pin {name layer x1 y1 x2 y2} { rect $layer $x1 $y1 $x2 $y2; label $name c $layer; port make }
+proc bottom_pin {name x {w 0.4}} { pin $name m3 [expr {$x - $w / 2}] $::edge_bottom [expr {$x + $w / 2}] [expr {$::edge_bottom + 0.6}] }
+proc name {net layer x y} { setbox $x $y $x $y; label $net c $layer }
+proc place {cell x y {turn {}}} { box values 0 0 0 0; getcell $cell {*}$turn child 0 0 parent [um $x] [um $y] }
 
 proc device {type args} {
-    global cache
     set key "$type $args"
-    if {![info exists cache($key)]} {
-        set cache($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args guard 0]
-    }
-    return $cache($key)
+    if {![info exists ::cache($key)]} { set ::cache($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args guard 0] }
+    return $::cache($key)
 }
 
 # MOS fingers: (x, y) is the centre of the diffusion, which the generator does not keep
 # when only one row of gate contacts is drawn
 proc mos {name type w l nf x y args} {
-    global dev
     set options [dict merge {topc 1 botc 1} $args]
     set reach [expr {[string match p* $type] ? 0.32 : 0.275}]
-    set ends {}
-    foreach side {topc botc} {
-        lappend ends [expr {$w / 2.0 + ([dict get $options $side] ? $reach + 0.165 : 0.13)}]
-    }
+    set ends [lmap side {topc botc} { expr {$w / 2.0 + ([dict get $options $side] ? $reach + 0.165 : 0.13)} }]
     place [device $type w $w l $l nf $nf {*}$args] $x [expr {$y + ([lindex $ends 0] - [lindex $ends 1]) / 2.0}]
-    set dev($name) [dict create type $type w $w l $l nf $nf x $x y $y]
+    set ::dev($name) [dict create type $type w $w l $l nf $nf x $x y $y]
 }
 
 # Short gates in a multi-finger device are stretched apart by the kit
 proc pitch {l nf} { expr {($nf > 1 ? max($l, 0.19) : $l) + 0.29} }
 proc mos_width {l nf} { expr {$nf * [pitch $l $nf] + 0.29} }
-
-proc col_x {name k} {
-    dict with ::dev($name) {}
-    return [expr {$x + ($k - $nf / 2.0) * [pitch $l $nf]}]
-}
-
-proc finger_x {name i} {
-    dict with ::dev($name) {}
-    return [expr {$x + ($i - ($nf - 1) / 2.0) * [pitch $l $nf]}]
-}
-
+proc col_x {name k} { dict with ::dev($name) {}; expr {$x + ($k - $nf / 2.0) * [pitch $l $nf]} }
+proc finger_x {name i} { dict with ::dev($name) {}; expr {$x + ($i - ($nf - 1) / 2.0) * [pitch $l $nf]} }
 proc gate_y {name side} {
     dict with ::dev($name) {}
-    set reach [expr {$w / 2.0 + ([string match p* $type] ? 0.32 : 0.275)}]
-    return [expr {$side eq "top" ? $y + $reach : $y - $reach}]
+    expr {$y + ($side eq "top" ? 1 : -1) * ($w / 2.0 + ([string match p* $type] ? 0.32 : 0.275))}
 }
 
 # Column k to height yt, with an m1 stub when yt lies off the diffusion
 proc tap_col {name k yt {level 1}} {
     dict with ::dev($name) {}
-    set xc [col_x $name $k]
-    if {abs($yt - $y) > $w / 2.0 - 0.13} { vwire m1 $xc $y $yt 0.23 }
-    if {$level} { via 1 $xc $yt }
+    if {abs($yt - $y) > $w / 2.0 - 0.13} { vwire m1 [col_x $name $k] $y $yt 0.23 }
+    if {$level} { via 1 [col_x $name $k] $yt }
 }
-
-proc tap_cols {name first yt} {
-    for {set k $first} {$k <= [dict get $::dev($name) nf]} {incr k 2} { tap_col $name $k $yt }
-}
-
-proc tap_gates {name side} {
-    for {set i 0} {$i < [dict get $::dev($name) nf]} {incr i} { via 1 [finger_x $name $i] [gate_y $name $side] }
-}
+proc tap_cols {name first yt} { for {set k $first} {$k <= [dict get $::dev($name) nf]} {incr k 2} { tap_col $name $k $yt } }
+proc tap_gates {name side} { for {set i 0} {$i < [dict get $::dev($name) nf]} {incr i} { via 1 [finger_x $name $i] [gate_y $name $side] } }
 
 # Guard ring from the kit's guard_ring procedure on the box's centre lines
-proc ring {name kind x1 y1 x2 y2 {fill 1}} {
+proc ring {name kind x1 y1 x2 y2} {
     if {$kind eq "ptap"} {
         set types {plus_diff_type psd plus_contact_type psc sub_type pwell}
     } else {
         set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
-        if {$fill} { rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}] }
+        rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
     }
-    set w [expr {$x2 - $x1}]
-    set h [expr {$y2 - $y1}]
-    set side [expr {100.0 * ($h - 1.2) / ($h - 0.17)}]
+    set side [expr {100.0 * ($y2 - $y1 - 1.2) / ($y2 - $y1 - 0.17)}]
     cellname create $name
     pushstack $name
     tech unlock *
     box values 0 0 0 0
-    sky130::guard_ring $w $h [dict merge $sky130::ruleset $types [list viagl $side viagr $side viagt 100 viagb 100]]
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] [dict merge $sky130::ruleset $types [list viagl $side viagr $side viagt 100 viagb 100]]
     property FIXED_BBOX {}
     tech revert
     popstack
     place $name [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+}
+
+# Tap strip, its li and diffusion joined to a ring's sides; m1 only where asked for
+proc tap_strip {kind x1 x2 y {metal 0}} {
+    setbox [expr {$x1 + 0.6}] [expr {$y - 0.085}] [expr {$x2 - 0.6}] [expr {$y + 0.085}]
+    if {$kind eq "ptap"} { sky130::subconn_draw } else { paint nsc }
+    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect [expr {$kind eq "ptap" ? "psd" : "nsd"}] $x1 [expr {$y - 0.125}] $x2 [expr {$y + 0.125}]
+    if {$metal} {
+        setbox [expr {$x1 + 0.7}] [expr {$y - 0.085}] [expr {$x2 - 0.7}] [expr {$y + 0.085}]
+        sky130::mcon_draw horz
+    }
 }
 
 # N-tap ring in an n-well ring, drawn here because the kit's ring wells its whole inside
@@ -186,51 +138,40 @@ proc well_ring {x1 y1 x2 y2} {
         rect nwell [expr {$x - 0.5}] [expr {$y1 - 0.5}] [expr {$x + 0.5}] [expr {$y2 + 0.5}]
         rect nsd [expr {$x - 0.125}] $y1 [expr {$x + 0.125}] $y2
         rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
-        box values [um [expr {$x - 0.085}]] [um [expr {$y1 + 0.6}]] [um [expr {$x + 0.085}]] [um [expr {$y2 - 0.6}]]
+        setbox [expr {$x - 0.085}] [expr {$y1 + 0.6}] [expr {$x + 0.085}] [expr {$y2 - 0.6}]
         paint nsc
-        box values [um [expr {$x - 0.085}]] [um [expr {$y1 + 0.7}]] [um [expr {$x + 0.085}]] [um [expr {$y2 - 0.7}]]
+        setbox [expr {$x - 0.085}] [expr {$y1 + 0.7}] [expr {$x + 0.085}] [expr {$y2 - 0.7}]
         sky130::mcon_draw vert
     }
 }
 
-# Ring sides on a supply strap: a via stack every few microns, clear of signal risers
+# Ring sides on a supply strap: a via stack every 3 um, clear of risers and source stubs
+proc near {x list d} {
+    foreach r $list { if {abs($r - $x) < $d} { return 1 } }
+    return 0
+}
 proc tie {x1 x2 y} {
     for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 0.8} {set x [expr {$x + 3.0}]} {
-        set clear 1
-        foreach r $::risers { if {abs($r - $x) < 1.2} { set clear 0 } }
-        foreach r $::stubs { if {abs($r - $x) < 0.6} { set clear 0 } }
-        if {$clear} { stack $x $y }
+        if {![near $x $::risers 1.2] && ![near $x $::stubs 0.6]} { stack $x $y }
     }
 }
 
-# Centroid check: every group of a matched set must share one centre
+# Centroid check: the groups of a matched set must share one centre, or the build stops
 proc centroid {label groups} {
-    set centres {}
-    dict for {group points} $groups {
-        set sx 0
-        set sy 0
-        foreach {x y} $points {
-            set sx [expr {$sx + $x}]
-            set sy [expr {$sy + $y}]
-        }
+    set centres [dict map {group points} $groups {
         set n [expr {[llength $points] / 2}]
-        lappend centres $group [expr {$sx / $n}] [expr {$sy / $n}]
-    }
-    lassign $centres name0 x0 y0
-    foreach {group x y} $centres {
-        set off [expr {hypot($x - $x0, $y - $y0)}]
-        if {$off > 0.01} {
-            error [format "centroid check: %s off centre, %s %.2f um from %s" $label $group $off $name0]
-        }
+        list [expr {[tcl::mathop::+ {*}[lmap {x y} $points { set x }]] / $n}] [expr {[tcl::mathop::+ {*}[lmap {x y} $points { set y }]] / $n}]
+    }]
+    lassign [lindex $centres 1] x0 y0
+    dict for {group centre} $centres {
+        set off [expr {hypot([lindex $centre 0] - $x0, [lindex $centre 1] - $y0)}]
+        if {$off > 0.01} { error [format "centroid check: %s off centre, %s %.2f um from %s" $label $group $off [lindex $centres 0]] }
     }
 }
-
 proc finger_points {names} {
     set points {}
     foreach name $names {
-        for {set i 0} {$i < [dict get $::dev($name) nf]} {incr i} {
-            lappend points [finger_x $name $i] [dict get $::dev($name) y]
-        }
+        for {set i 0} {$i < [dict get $::dev($name) nf]} {incr i} { lappend points [finger_x $name $i] [dict get $::dev($name) y] }
     }
     return $points
 }
@@ -238,16 +179,14 @@ proc finger_points {names} {
 # A row of two-finger instances from x0; "d" marks a one-finger dummy
 proc mos_row {prefix type w l x0 y labels} {
     set names {}
-    set x $x0
     foreach label $labels i [lsearch -all $labels *] {
         set n [expr {$label eq "d" ? 1 : 2}]
-        mos ${prefix}_${i}_$label $type $w $l $n [expr {$x + [mos_width $l $n] / 2.0}] $y
+        mos ${prefix}_${i}_$label $type $w $l $n [expr {$x0 + [mos_width $l $n] / 2.0}] $y
         lappend names ${prefix}_${i}_$label
-        set x [expr {$x + [mos_width $l $n] + 0.6}]
+        set x0 [expr {$x0 + [mos_width $l $n] + 0.6}]
     }
     return $names
 }
-
 proc of {label names} { lsearch -all -inline -glob $names *_$label }
 
 # Dummy: drain, source and gate joined in m1 over the diffusion, then out to the ring at xr
@@ -258,242 +197,155 @@ proc dummy_tie {name xr} {
     hwire m1 [expr {$top - 0.15}] [col_x $name 0] $xr
 }
 
-# Tap strip, its li and diffusion joined to a ring's sides; m1 only where asked for
-proc tap_strip {kind x1 x2 y {metal 0}} {
-    box values [um [expr {$x1 + 0.6}]] [um [expr {$y - 0.085}]] [um [expr {$x2 - 0.6}]] [um [expr {$y + 0.085}]]
-    if {$kind eq "ptap"} { sky130::subconn_draw } else { paint nsc }
-    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    rect [expr {$kind eq "ptap" ? "psd" : "nsd"}] $x1 [expr {$y - 0.125}] $x2 [expr {$y + 0.125}]
-    if {$metal} {
-        box values [um [expr {$x1 + 0.7}]] [um [expr {$y - 0.085}]] [um [expr {$x2 - 0.7}]] [um [expr {$y + 0.085}]]
-        sky130::mcon_draw horz
-    }
-}
-
-# Stage 1: tail and pair rows in a p-tap ring with tap strips between the rows, the load rows
-# in an n-tap ring under the vdd strap, m3 spines on the right
+# Stage 1: the pair rows with the tail row between them in a p-tap ring, tap strips between
+# the rows, the load rows in an n-tap ring under the vdd strap. On the m3 spines to the right
+# inp and inn each sit between two vss shields, so that o1, d1 and ib1 reach both alike.
 proc draw_stage1 {x0 top} {
     foreach {a b} {M1 M2 M3 M4 M5 M6} {
-        foreach key {w l model} {
-            if {[size stage1 $a $key] ne [size stage1 $b $key]} { error "stage 1: $a and $b differ in $key" }
-        }
+        foreach key {w l model} { if {[size stage1 $a $key] ne [size stage1 $b $key]} { error "stage 1: $a and $b differ in $key" } }
     }
     set pair_fw [expr {[size stage1 M1 w] / 8.0}]
-    set load_fw [expr {[size stage1 M3 w] / 8.0}]
     set tail_fw [expr {[size stage1 M5 w] / 4.0}]
-    set xl [expr {$x0 + 1.0}]
-
-    # rows
+    set load_fw [expr {[size stage1 M3 w] / 8.0}]
     set y_pair1 [expr {1.3 + $pair_fw / 2.0}]
     set y_tail [expr {$y_pair1 + ($pair_fw + $tail_fw) / 2.0 + 3.4}]
     set y_pair2 [expr {$y_tail + ($tail_fw + $pair_fw) / 2.0 + 3.4}]
     set y_load2 [expr {$top - 1.3 - $load_fw / 2.0}]
     set y_load1 [expr {$y_load2 - $load_fw - 1.8}]
-    set tail [mos_row tail [size stage1 M5 model] $tail_fw [size stage1 M5 l] $xl $y_tail {d R T T R d}]
-    set pair1 [mos_row pa [size stage1 M1 model] $pair_fw [size stage1 M1 l] $xl $y_pair1 {d A B B A d}]
-    set pair2 [mos_row pb [size stage1 M1 model] $pair_fw [size stage1 M1 l] $xl $y_pair2 {d B A A B d}]
-    set load1 [mos_row la [size stage1 M3 model] $load_fw [size stage1 M3 l] $xl $y_load1 {d A B B A d}]
-    set load2 [mos_row lb [size stage1 M3 model] $load_fw [size stage1 M3 l] $xl $y_load2 {d B A A B d}]
-    centroid "stage 1 pair" [dict create M1 [finger_points [of A [concat $pair1 $pair2]]] M2 [finger_points [of B [concat $pair1 $pair2]]]]
-    centroid "stage 1 load" [dict create M3 [finger_points [of A [concat $load1 $load2]]] M4 [finger_points [of B [concat $load1 $load2]]]]
-    centroid "stage 1 tail mirror" [dict create M5 [finger_points [of T $tail]] M6 [finger_points [of R $tail]]]
 
-    # rings and tap strips
+    # rows: A is M1 (o1, inp), B is M2 (d1, inn), R is M6 (ib1), T is M5, then A is M3 and B
+    # is M4 in the loads. Per label the drain track and gate sides, then the row's m2 tracks,
+    # a number being an offset from the row's centre; o1 faces the tail row in both pair rows.
+    set rows [list \
+        pa M1 $pair_fw $y_pair1 {d A B B A d} {A {1.2 top} B {-1.2 bottom}} {o1 1.2 d1 -1.2 tail 0 inp top inn bottom} \
+        tl M5 $tail_fw $y_tail {d R T T R d} {R {1.2 {top bottom}} T {-1.2 {top bottom}}} {ib1 top ib1 bottom ib1 1.2 tail -1.2 vss 0} \
+        pb M1 $pair_fw $y_pair2 {d B A A B d} {A {-1.2 top} B {1.2 bottom}} {o1 -1.2 d1 1.2 tail 0 inp top inn bottom} \
+        la M3 $load_fw $y_load1 {d A B B A d} {A {0.6 top} B {-0.6 top}} {d1 top d1 0.6 o1 -0.6 vdd 0} \
+        lb M3 $load_fw $y_load2 {d B A A B d} {A {0.6 top} B {-0.6 top}} {d1 top d1 0.6 o1 -0.6 vdd 0}]
     set x2 $x0
-    foreach row [list $tail $pair1 $load1] {
-        dict with ::dev([lindex $row end]) {}
+    foreach {prefix device fw y plan wiring tracks} $rows {
+        set row($prefix) [mos_row $prefix [size stage1 $device model] $fw [size stage1 $device l] [expr {$x0 + 1.0}] $y $plan]
+        dict with ::dev([lindex $row($prefix) end]) {}
         set x2 [expr {max($x2, $x + [mos_width $l $nf] / 2.0 + 1.0)}]
     }
+    centroid "stage 1 pair" [dict create M1 [finger_points [of A [concat $row(pa) $row(pb)]]] M2 [finger_points [of B [concat $row(pa) $row(pb)]]]]
+    centroid "stage 1 load" [dict create M3 [finger_points [of A [concat $row(la) $row(lb)]]] M4 [finger_points [of B [concat $row(la) $row(lb)]]]]
+    centroid "stage 1 tail mirror" [dict create M5 [finger_points [of T $row(tl)]] M6 [finger_points [of R $row(tl)]]]
+
+    # rings, tap strips and spines
     set pring_top [expr {$y_pair2 + $pair_fw / 2.0 + 1.3}]
     set nring_bottom [expr {$y_load1 - $load_fw / 2.0 - 1.3}]
     ring s1_pring ptap $x0 0 $x2 $pring_top
     ring s1_nring ntap $x0 $nring_bottom $x2 $top
     tap_strip ptap $x0 $x2 [expr {$y_pair1 + $pair_fw / 2.0 + 1.7}]
     tap_strip ptap $x0 $x2 [expr {$y_tail + $tail_fw / 2.0 + 1.7}]
-
-    # spines: inp and inn each between two vss shields, so o1, d1 and ib1 reach both alike
     set x [expr {$x2 + 1.2}]
-    set shields {}
     foreach net {o1 d1 ib1 tail vss inp vss inn vss} {
-        if {$net eq "vss"} { lappend shields $x } else { set spine($net) $x }
+        if {$net eq "vss"} {
+            vwire m3 $x 0 $pring_top 0.4
+            via 3 $x 0
+        } else {
+            set spine($net) $x
+        }
         set x [expr {$x + 0.8}]
     }
 
-    # pair rows: A is M1 (o1, inp), B is M2 (d1, inn); o1 faces the tail row in both
-    foreach row [list $pair1 $pair2] flip {1 -1} {
-        set y [dict get $::dev([lindex $row 0]) y]
-        set track(o1) [expr {$y + 1.2 * $flip}]
-        set track(d1) [expr {$y - 1.2 * $flip}]
-        set track(tail) $y
-        set track(inp) [gate_y [lindex $row 1] top]
-        set track(inn) [gate_y [lindex $row 1] bottom]
-        foreach name [of A $row] { tap_cols $name 0 $track(o1); tap_cols $name 1 $y; tap_gates $name top }
-        foreach name [of B $row] { tap_cols $name 0 $track(d1); tap_cols $name 1 $y; tap_gates $name bottom }
-        dummy_tie [lindex $row 0] $x0
-        dummy_tie [lindex $row end] $x2
-        foreach net {o1 d1 tail inp inn} {
-            hwire m2 $track($net) $xl $spine($net)
-            via 2 $spine($net) $track($net)
-            lappend reach($net) $track($net)
+    # devices to their tracks, tracks to the spines or, for the supplies, to the ring
+    foreach {prefix device fw y plan wiring tracks} $rows {
+        foreach name $row($prefix) {
+            if {[string match *_d $name]} { continue }
+            lassign [dict get $wiring [string index $name end]] drain sides
+            tap_cols $name 0 [expr {$y + $drain}]
+            tap_cols $name 1 $y
+            foreach side $sides { tap_gates $name $side }
+        }
+        dummy_tie [lindex $row($prefix) 0] $x0
+        dummy_tie [lindex $row($prefix) end] $x2
+        foreach {net at} $tracks {
+            set yt [expr {[string is double $at] ? $y + $at : [gate_y [lindex $row($prefix) 1] $at]}]
+            if {$net in {vss vdd}} {
+                hwire m2 $yt $x0 $x2
+                via 1 $x0 $yt
+                via 1 $x2 $yt
+            } else {
+                hwire m2 $yt [expr {$x0 + 1.0}] $spine($net)
+                via 2 $spine($net) $yt
+                lappend reach($net) $yt
+            }
         }
     }
-
-    # tail row between the pair rows: R is M6 (ib1 diode), T is M5; ib1 on both gate sides
-    set y $y_tail
-    foreach name $tail {
-        if {[string match *_d $name]} { continue }
-        tap_cols $name 0 [expr {[string match *_R $name] ? $y + 1.2 : $y - 1.2}]
-        tap_cols $name 1 $y
-        tap_gates $name top
-        tap_gates $name bottom
-    }
-    dummy_tie [lindex $tail 0] $x0
-    dummy_tie [lindex $tail end] $x2
-    foreach net {ib1 ib1 ib1 tail} yt [list [gate_y [lindex $tail 1] top] [gate_y [lindex $tail 1] bottom] [expr {$y + 1.2}] [expr {$y - 1.2}]] {
-        hwire m2 $yt $xl $spine($net)
-        via 2 $spine($net) $yt
-        lappend reach($net) $yt
-    }
-    hwire m2 $y $x0 $x2
-    via 1 $x0 $y
-    via 1 $x2 $y
-
-    # load rows: A is M3 (d1 diode), B is M4 (o1)
-    foreach row [list $load1 $load2] {
-        set y [dict get $::dev([lindex $row 0]) y]
-        foreach name [of A $row] { tap_cols $name 0 [expr {$y + 0.6}]; tap_cols $name 1 $y; tap_gates $name top }
-        foreach name [of B $row] { tap_cols $name 0 [expr {$y - 0.6}]; tap_cols $name 1 $y; tap_gates $name top }
-        dummy_tie [lindex $row 0] $x0
-        dummy_tie [lindex $row end] $x2
-        foreach net {d1 d1 o1} yt [list [gate_y [lindex $row 1] top] [expr {$y + 0.6}] [expr {$y - 0.6}]] {
-            hwire m2 $yt $xl $spine($net)
-            via 2 $spine($net) $yt
-            lappend reach($net) $yt
-        }
-        hwire m2 $y $x0 $x2
-        via 1 $x0 $y
-        via 1 $x2 $y
-    }
-
-    # spines, shields and pins
-    foreach net {o1 d1 tail} {
+    foreach net {o1 d1 tail ib1 inp inn} {
         set ys [lsort -real $reach($net)]
-        vwire m3 $spine($net) [lindex $ys 0] [lindex $ys end] 0.4
+        vwire m3 $spine($net) [expr {$net in {ib1 inp inn} ? $::edge_bottom : [lindex $ys 0]}] [lindex $ys end] 0.4
+        if {$net in {ib1 inp inn}} { bottom_pin $net $spine($net) }
     }
     name d1 m3 $spine(d1) [lindex [lsort -real $reach(d1)] end]
-    foreach net {ib1 inp inn} {
-        vwire m3 $spine($net) $::edge_bottom [lindex [lsort -real $reach($net)] end] 0.4
-        pin $net m3 [expr {$spine($net) - 0.2}] $::edge_bottom [expr {$spine($net) + 0.2}] [expr {$::edge_bottom + 0.6}]
-    }
-    foreach x $shields {
-        vwire m3 $x 0 $pring_top 0.4
-        via 3 $x 0
-    }
     tie $x0 $x2 0
     tie $x0 $x2 $top
-    return [dict create right [expr {$x + 0.6}] o1 $spine(o1) gap [list $pring_top $nring_bottom]]
+    return [dict create right [expr {$x - 0.2}] o1 $spine(o1) gap [list $pring_top $nring_bottom]]
 }
 
 # Trim unit plans, bottom row first, two units an instance. N array: D is the diode on ibt,
 # N the mirror into pd, 0-4 the units of dn0-dn4; P array: P is the diode on pd, 0-4 the
-# units of dp0-dp4. x is a dummy: every row has one at each end.
-set trim_bits {
-    {x 4 3 4 2 4 3 3 4 2 4 3 4 x}
-    {x x 4 x 1 4 0 x 4 1 x 4 x x}
-    {x 4 3 4 2 4 3 3 4 2 4 3 4 x}
-}
-set trim_n_rows [list \
-    {x x D N D N D N D N D N x x} \
-    {x D N D N D N N D N D N D x} \
-    {x N D N D N D D N D N D N x} \
-    {x D N D N D N N D N D N D x} \
-    {*}$trim_bits \
-    {x D N D N D N N D N D N D x} \
-    {x N D N D N D D N D N D N x} \
-    {x D N D N D N N D N D N D x} \
-    {x x N D N D N D N D N D x x}]
-set trim_p_rows [list \
-    {x P P P P P P P P P P P P x} \
-    {x P P P P P P P P P P P P x} \
-    {*}$trim_bits \
-    {x P P P P P P P P P P P P x} \
-    {x P P P P P P x P P P P P x}]
-set trim_row_pitch 2.8
+# units of dp0-dp4. x is a dummy, and every row has one at each end.
+set trim_bits {{x 4 3 4 2 4 3 3 4 2 4 3 4 x} {x x 4 x 1 4 0 x 4 1 x 4 x x} {x 4 3 4 2 4 3 3 4 2 4 3 4 x}}
+set trim_dn {{x D N D N D N N D N D N D x} {x N D N D N D D N D N D N x} {x D N D N D N N D N D N D x}}
+set trim_n_rows [list {x x D N D N D N D N D N x x} {*}$trim_dn {*}$trim_bits {*}$trim_dn {x x N D N D N D N D N D x x}]
+set trim_p [lrepeat 2 {x P P P P P P P P P P P P x}]
+set trim_p_rows [list {*}$trim_p {*}$trim_bits [lindex $trim_p 0] {x P P P P P P x P P P P P x}]
 
-proc plan_count {rows token} {
-    set n 0
-    foreach row $rows { incr n [llength [lsearch -all $row $token]] }
-    return $n
-}
-
-# One array of long-L units in a tap ring, with tap strips before the rows in strips. Drains
-# go down to up to three m2 tracks under each row, sources to a track on the row centre,
-# gates to an m2 bar over the top contacts; all of them end on the m3 lanes on the right.
+# One array of long-L units in a tap ring, with tap strips before the rows listed in strips.
+# Drains go down to up to three m2 tracks under each row, sources to a track on the row
+# centre, gates to an m2 bar over the top contacts; all end on the m3 lanes on the right.
 proc unit_array {prefix type rows names strips y0 lanes} {
-    global trim_row_pitch
     upvar $lanes lane
     set unit_w [size trim MUN0 w]
     set unit_l [size trim MUN0 l]
     set pair [mos_width $unit_l 2]
     set cols [expr {[llength [lindex $rows 0]] / 2}]
     set x2 [expr {$cols * $pair + ($cols - 1) * 0.6 + 1.0}]
-    set top_reach [expr {$unit_w / 2.0 + ([string match p* $type] ? 0.32 : 0.275)}]
-    set last [expr {$y0 + ([llength $rows] - 1) * $trim_row_pitch + [llength $strips] * 0.6}]
-    ring ${prefix}_ring [expr {$type eq "nfet_01v8" ? "ptap" : "ntap"}] -1.0 [expr {$y0 - 2.4}] $x2 [expr {$last + $top_reach + 0.9}]
-
-    set r 0
+    set kind [expr {$type eq "nfet_01v8" ? "ptap" : "ntap"}]
+    set top [expr {$y0 + ([llength $rows] - 1) * 2.8 + [llength $strips] * 0.6 + $unit_w / 2.0 + ($kind eq "ptap" ? 0.275 : 0.32) + 0.9}]
+    ring ${prefix}_ring $kind -1.0 [expr {$y0 - 2.4}] $x2 $top
     set shift 0
-    foreach plan $rows {
-        if {$r in $strips} {
-            incr shift
-            set ys [expr {$y0 + $r * $trim_row_pitch + $shift * 0.6 - 1.55}]
-            tap_strip [expr {$type eq "nfet_01v8" ? "ptap" : "ntap"}] -1.0 $x2 $ys
-        }
-        set y [expr {$y0 + $r * $trim_row_pitch + $shift * 0.6}]
+    foreach plan $rows r [lsearch -all $rows *] {
+        if {$r in $strips} { tap_strip $kind -1.0 $x2 [expr {$y0 + $r * 2.8 + [incr shift] * 0.6 - 1.55}] }
+        set y [expr {$y0 + $r * 2.8 + $shift * 0.6}]
         set nets {}
-        foreach token $plan {
-            if {$token ne "x" && [dict get $names $token] ni $nets} { lappend nets [dict get $names $token] }
-        }
+        foreach token $plan { if {$token ne "x" && [dict get $names $token] ni $nets} { lappend nets [dict get $names $token] } }
         foreach net $nets t [lsearch -all $nets *] { set track($net) [expr {$y - 0.6 - 0.5 * $t}] }
-
         for {set i 0} {$i < $cols} {incr i} {
             set name ${prefix}_${r}_$i
             mos $name $type $unit_w $unit_l 2 [expr {$i * ($pair + 0.6) + $pair / 2.0}] $y botc 0
             tap_col $name 1 $y
             set yg [gate_y $name top]
             foreach k {0 2} token [lrange $plan [expr {2 * $i}] [expr {2 * $i + 1}]] {
+                set xc [col_x $name $k]
                 if {$token eq "x"} {
                     # gate and drain on the source: a shorted dummy
                     tap_col $name $k $y
-                    set xc [col_x $name $k]
                     set inward [expr {$k == 0 ? 0.6 : -0.6}]
                     rect m1 [expr {$xc - $inward / 5.2}] [expr {$y + $unit_w / 2.0 - 0.2}] [expr {$xc + $inward}] [expr {$yg + 0.115}]
                 } else {
                     tap_col $name $k $track([dict get $names $token])
                     via 1 [finger_x $name [expr {$k / 2}]] $yg
-                    lappend ::slots($prefix,$token) [finger_x $name [expr {$k / 2}]] $y
+                    lappend slots($token) [finger_x $name [expr {$k / 2}]] $y
                 }
             }
         }
-
         hwire m2 $y -1.0 $x2
         via 1 -1.0 $y
         via 1 $x2 $y
-        set gate [dict get $names G]
-        hwire m2 $yg [finger_x ${prefix}_${r}_0 0] $lane($gate)
-        via 2 $lane($gate) $yg
-        lappend lane($gate,y) $yg
-        foreach net $nets {
-            hwire m2 $track($net) [col_x ${prefix}_${r}_0 0] $lane($net)
-            via 2 $lane($net) $track($net)
-            lappend lane($net,y) $track($net)
+        set ends [list [dict get $names G] $yg [finger_x ${prefix}_${r}_0 0]]
+        foreach net $nets { lappend ends $net $track($net) [col_x ${prefix}_${r}_0 0] }
+        foreach {net yt xs} $ends {
+            hwire m2 $yt $xs $lane($net)
+            via 2 $lane($net) $yt
+            lappend lane($net,y) $yt
         }
-        incr r
     }
-    for {set bit 1} {$bit <= 4} {incr bit} {
-        centroid "trim bits in $prefix" [dict create 1 $::slots($prefix,1) $bit $::slots($prefix,$bit)]
-    }
-    return [list -1.0 [expr {$y0 - 2.4}] $x2 [expr {$last + $top_reach + 0.9}] $y]
+    foreach bit {2 3 4} { centroid "trim bits in $prefix" [dict create 1 $slots(1) $bit $slots($bit)] }
+    return [list $x2 $top $y]
 }
 
 # Bit and sign switches with their inverters, a slice a bit: N row below, P row above, gates
@@ -501,66 +353,51 @@ proc unit_array {prefix type rows names strips y0 lanes} {
 proc switch_slices {x0 y_n lanes} {
     upvar $lanes lane
     set y_p [expr {$y_n + 3.2}]
-    foreach side {b t} nets {{local vss nn o1 dn0 dn1 dn2 dn3 dn4} {local vdd np o1 dp0 dp1 dp2 dp3 dp4}} {
-        foreach net $nets i [lsearch -all $nets *] {
-            set track($side,$net) [expr {$side eq "b" ? $y_n - 0.75 - 0.5 * $i : $y_p + 0.95 + 0.5 * $i}]
-        }
-    }
-    set x_end [expr {$x0 + 6 * 4.0}]
-    set ys_b [expr {$track(b,dn4) - 0.65}]
-    set ys_t [expr {$track(t,dp4) + 0.65}]
+    foreach net {local vss nn o1 dn0 dn1 dn2 dn3 dn4} i {0 1 2 3 4 5 6 7 8} { set track(b,$net) [expr {$y_n - 0.75 - 0.5 * $i}] }
+    foreach net {local vdd np o1 dp0 dp1 dp2 dp3 dp4} i {0 1 2 3 4 5 6 7 8} { set track(t,$net) [expr {$y_p + 0.95 + 0.5 * $i}] }
+    set x_end [expr {$x0 + 24.0}]
     set ym [expr {$y_n + 1.45}]
-
     foreach j {0 1 2 3 4 5} bit {0 1 2 3 4 sign} {
         set xa [expr {$x0 + 4.0 * $j + 0.8}]
         set xb [expr {$xa + 2.0}]
-        set in [expr {$bit eq "sign" ? "trim_sign" : "trim$bit"}]
         set sw [expr {$bit eq "sign" ? "" : $bit}]
         mos ninv$j nfet_01v8 [size trim MIN\[$j\] w] [size trim MIN\[$j\] l] 1 $xa $y_n botc 0
         mos nsw$j nfet_01v8 [size trim MSN$sw w] [size trim MSN$sw l] 1 $xb $y_n botc 0
         mos pinv$j pfet_01v8 [size trim MIP\[$j\] w] [size trim MIP\[$j\] l] 1 $xa $y_p topc 0
         mos psw$j pfet_01v8 [size trim MSP$sw w] [size trim MSP$sw l] 1 $xb $y_p topc 0
 
-        # inverter, its input down to a pin
-        tap_col ninv$j 0 $track(b,local)
-        tap_col ninv$j 1 $track(b,vss)
-        tap_col pinv$j 0 $track(t,local)
-        tap_col pinv$j 1 $track(t,vdd)
+        # inverter, its input down to a pin, its output up an m3 riser to the switch gates
+        foreach name {ninv pinv} side {b t} supply {vss vdd} {
+            tap_col $name$j 0 $track($side,local)
+            tap_col $name$j 1 $track($side,$supply)
+            hwire m2 $track($side,local) [col_x $name$j 0] $xb
+            via 2 $xb $track($side,local)
+        }
         vwire m1 $xa [gate_y ninv$j top] [gate_y pinv$j bottom] 0.23
         via 1 $xa $ym
         via 2 $xa $ym
         vwire m3 $xa $ym $::edge_bottom 0.4
-        pin $in m3 [expr {$xa - 0.2}] $::edge_bottom [expr {$xa + 0.2}] [expr {$::edge_bottom + 0.6}]
-
-        # inverted input to the switch gates on an m3 riser
-        hwire m2 $track(b,local) [col_x ninv$j 0] $xb
-        hwire m2 $track(t,local) [col_x pinv$j 0] $xb
-        via 2 $xb $track(b,local)
-        via 2 $xb $track(t,local)
+        bottom_pin [expr {$bit eq "sign" ? "trim_sign" : "trim$bit"}] $xa
         vwire m3 $xb $track(b,local) $track(t,local) 0.4
         if {$bit eq "sign"} {
             vwire m1 $xb [gate_y nsw$j top] [gate_y psw$j bottom] 0.23
-            via 1 $xb $ym
-            via 2 $xb $ym
-            foreach name {nsw psw} side {b t} drain {nn np} {
-                tap_col $name$j 0 $track($side,$drain)
-                tap_col $name$j 1 $track($side,o1)
-            }
+            set yg $ym
+            set ends {nn np o1 o1}
         } else {
             hwire m1 [gate_y ninv$j top] $xa $xb 0.23
-            via 1 $xb [gate_y psw$j bottom]
-            via 2 $xb [gate_y psw$j bottom]
-            foreach name {nsw psw} side {b t} unit {dn dp} common {nn np} {
-                tap_col $name$j 0 $track($side,$unit$bit)
-                tap_col $name$j 1 $track($side,$common)
-            }
+            set yg [gate_y psw$j bottom]
+            set ends [list dn$bit dp$bit nn np]
+        }
+        via 1 $xb $yg
+        via 2 $xb $yg
+        foreach name {nsw psw} side {b t} drain [lrange $ends 0 1] source [lrange $ends 2 3] {
+            tap_col $name$j 0 $track($side,$drain)
+            tap_col $name$j 1 $track($side,$source)
         }
     }
 
     # tracks out to the lanes and to the o1 riser on the right
-    foreach net {vss nn} { hwire m2 $track(b,$net) [expr {$x0 - 0.3}] $x_end }
-    hwire m2 $track(t,vdd) [expr {$x0 - 1.0}] $x_end
-    hwire m2 $track(t,np) [expr {$x0 + 0.2}] $x_end
+    foreach side {b b t t} net {vss nn vdd np} start {-0.3 -0.3 -1.0 0.2} { hwire m2 $track($side,$net) [expr {$x0 + $start}] $x_end }
     foreach k {0 1 2 3 4} {
         foreach side {b t} unit {dn dp} name {nsw psw} {
             hwire m2 $track($side,$unit$k) $lane($unit$k) [col_x $name$k 0]
@@ -575,66 +412,48 @@ proc switch_slices {x0 y_n lanes} {
     }
     vwire m3 $x_o1 $track(b,o1) $track(t,o1) 0.4
 
-    # taps: a p-tap strip under the N row, an n-tap strip in the well over the P row
-    tap_strip ptap [expr {$x0 - 1.2}] [expr {$x_end + 0.5}] $ys_b 1
-    tap_strip ntap [expr {$x0 - 1.2}] [expr {$x_end + 0.5}] $ys_t 1
-    rect nwell [expr {$x0 - 1.6}] [expr {$y_p - 1.2}] [expr {$x_end + 0.9}] [expr {$ys_t + 0.5}]
-    vwire m1 [expr {$x0 - 0.3}] $ys_b $track(b,vss) 0.23
-    via 1 [expr {$x0 - 0.3}] $track(b,vss)
-    vwire m1 [expr {$x0 - 0.3}] $ys_t $track(t,vdd) 0.23
-    via 1 [expr {$x0 - 0.3}] $track(t,vdd)
+    # a p-tap strip under the N row, an n-tap strip in the well over the P row
+    foreach kind {ptap ntap} y [list [expr {$track(b,dn4) - 0.65}] [expr {$track(t,dp4) + 0.65}]] side {b t} supply {vss vdd} {
+        tap_strip $kind [expr {$x0 - 1.2}] [expr {$x_end + 0.5}] $y 1
+        vwire m1 [expr {$x0 - 0.3}] $y $track($side,$supply) 0.23
+        via 1 [expr {$x0 - 0.3}] $track($side,$supply)
+    }
+    rect nwell [expr {$x0 - 1.6}] [expr {$y_p - 1.2}] [expr {$x_end + 0.9}] [expr {$track(t,dp4) + 1.15}]
     return [dict create vss $track(b,vss) vdd $track(t,vdd) o1 $x_o1 o1_y $track(t,o1) right [expr {$x_o1 + 0.6}]]
 }
 
 # Trim: N array at the bottom, P array under the vdd strap, the switches between them on the
-# right of the lanes
+# right of the m3 lanes, where dn and dp share a lane each, the arrays being apart
 proc draw_trim {} {
-    global trim_n_rows trim_p_rows trim_row_pitch
-    foreach {rows token cell pattern} [list $trim_n_rows D trim MTD $trim_n_rows N trim MTN $trim_p_rows P trim MTP] {
-        if {[plan_count $rows $token] != [count $cell $pattern]} { error "trim: $token units drawn differ from $pattern" }
+    global trim_n_rows trim_p_rows
+    foreach {rows token pattern} [list $trim_n_rows D MTD $trim_n_rows N MTN $trim_p_rows P MTP \
+            {*}[concat {*}[lmap bit {0 1 2 3 4} { list $trim_n_rows $bit MUN$bit* $trim_p_rows $bit MUP$bit* }]]] {
+        if {[llength [lsearch -all [concat {*}$rows] $token]] != [count $pattern]} { error "trim: the plan's $token units differ from $pattern" }
     }
-    foreach bit {0 1 2 3 4} {
-        foreach rows [list $trim_n_rows $trim_p_rows] unit {MUN MUP} {
-            if {[plan_count $rows $bit] != [count trim $unit$bit*]} { error "trim: units of bit $bit differ from $unit$bit" }
-        }
-    }
-
-    # m3 lanes right of the arrays; dn and dp share a lane, the arrays being apart
     set x [expr {7 * [mos_width [size trim MUN0 l] 2] + 6 * 0.6 + 2.4}]
     foreach net {pd ibt 0 1 2 3 4} {
-        if {[string is integer $net]} {
-            set lane(dn$net) $x
-            set lane(dp$net) $x
-        } else {
-            set lane($net) $x
-        }
+        foreach name [expr {[string is integer $net] ? [list dn$net dp$net] : $net}] { set lane($name) $x }
         set x [expr {$x + 0.8}]
     }
-    set lanes_x2 $x
-
-    set n_box [unit_array tn nfet_01v8 $trim_n_rows {G ibt D ibt N pd 0 dn0 1 dn1 2 dn2 3 dn3 4 dn4} {4 7} 2.4 lane]
-    set y_n [expr {[lindex $n_box 4] + 1.25}]
-    set p_box [unit_array tp pfet_01v8_lvt $trim_p_rows {G pd P pd 0 dp0 1 dp1 2 dp2 3 dp3 4 dp4} {2 5} [expr {[lindex $n_box 3] + 4.4}] lane]
-    set top [lindex $p_box 3]
-    set switches [switch_slices [expr {$lanes_x2 + 1.0}] $y_n lane]
-    hwire m2 [dict get $switches vss] [lindex $n_box 2] [expr {$lanes_x2 + 0.7}]
+    lassign [unit_array tn nfet_01v8 $trim_n_rows {G ibt D ibt N pd 0 dn0 1 dn1 2 dn2 3 dn3 4 dn4} {4 7} 2.4 lane] n_x2 n_top n_last
+    lassign [unit_array tp pfet_01v8_lvt $trim_p_rows {G pd P pd 0 dp0 1 dp1 2 dp2 3 dp3 4 dp4} {2 5} [expr {$n_top + 4.4}] lane] p_x2 top
+    set switches [switch_slices [expr {$x + 1.0}] [expr {$n_last + 1.25}] lane]
+    hwire m2 [dict get $switches vss] $n_x2 [expr {$x + 0.7}]
 
     # the switches' vdd track up to the strap
-    set x [expr {$lanes_x2 + 0.1}]
-    via 2 $x [dict get $switches vdd]
-    vwire m3 $x [dict get $switches vdd] $top 0.4
-    via 3 $x $top
-
+    via 2 [expr {$x + 0.1}] [dict get $switches vdd]
+    vwire m3 [expr {$x + 0.1}] [dict get $switches vdd] $top 0.4
+    via 3 [expr {$x + 0.1}] $top
     foreach net {dn0 dn1 dn2 dn3 dn4 dp0 dp1 dp2 dp3 dp4} {
         set ys [lsort -real $lane($net,y)]
         vwire m3 $lane($net) [lindex $ys 0] [lindex $ys end] 0.4
     }
-    vwire m3 $lane(pd) [lindex $n_box 1] [lindex $p_box 3] 0.4
-    name pd m3 $lane(pd) [lindex $n_box 3]
-    vwire m3 $lane(ibt) $::edge_bottom [lindex $n_box 3] 0.4
-    pin ibt m3 [expr {$lane(ibt) - 0.2}] $::edge_bottom [expr {$lane(ibt) + 0.2}] [expr {$::edge_bottom + 0.6}]
-    tie -1.0 [lindex $n_box 2] 0
-    tie -1.0 [lindex $p_box 2] $top
+    vwire m3 $lane(pd) 0 $top 0.4
+    name pd m3 $lane(pd) $n_top
+    vwire m3 $lane(ibt) $::edge_bottom $n_top 0.4
+    bottom_pin ibt $lane(ibt)
+    tie -1.0 $n_x2 0
+    tie -1.0 $p_x2 $top
     return [dict merge $switches [dict create top $top]]
 }
 
@@ -648,13 +467,15 @@ proc row_device {cell name x y0 side phase} {
     set nf [size $cell $name nf]
     set fw [expr {[size $cell $name w] / double($nf)}]
     set l [size $cell $name l]
+    set s [expr {$side eq "top" ? 1 : -1}]
     lassign [size $cell $name nodes] drain gate
-    set y [expr {$y0 + ($side eq "top" ? 1 : -1) * $fw / 2.0}]
-    set width [mos_width $l $nf]
-    mos $name [size $cell $name model] $fw $l $nf [expr {$x + $width / 2.0}] $y [expr {$side eq "top" ? "botc" : "topc"}] 0
-    set xd [riser_x [expr {$x + $width + 0.6}] $phase]
+    set y [expr {$y0 + $s * $fw / 2.0}]
+    mos $name [size $cell $name model] $fw $l $nf [expr {$x + [mos_width $l $nf] / 2.0}] $y [expr {$side eq "top" ? "botc" : "topc"}] 0
+    set xd [riser_x [expr {$x + [mos_width $l $nf] + 0.6}] $phase]
     set xg [expr {$xd + 1.4}]
-    set yd [expr {$fw > 1.5 ? $y + ($side eq "top" ? 1 : -1) * ($fw / 2.0 - 0.45) : $y}]
+
+    # drain vias near the gate side keep the risers short
+    set yd [expr {$fw > 1.5 ? $y + $s * ($fw / 2.0 - 0.45) : $y}]
     for {set k 0} {$k <= $nf} {incr k 2} { via 1 [col_x $name $k] $yd }
     for {set k 1} {$k <= $nf} {incr k 2} {
         tap_col $name $k $::ring_side($side) 0
@@ -701,7 +522,6 @@ proc row_mim {cell name xt side} {
 proc draw_stages {x0 top y_o1} {
     global terms
     set ::phase_n $x0
-    set phase_p [expr {$x0 + 0.7}]
     set x_zg [expr {$x0 + 0.7}]
     set x_z [expr {$x0 + 2.1}]
     lappend ::risers $x_zg $x_z
@@ -712,42 +532,39 @@ proc draw_stages {x0 top y_o1} {
     set x [expr {$n_left + 1.0}]
     set n_top 0
     foreach name {MZ MB M3B M3C} cell {stage2 stage2 stage3 stage3} {
-        set x [row_device $cell $name $x 1.3 top $::phase_n]
+        set x [row_device $cell $name $x 1.3 top $x0]
         set n_top [expr {max($n_top, [gate_y $name top] + 1.0)}]
     }
     set n_right [expr {$x - 0.2}]
     ring s23_nring ptap $n_left 0 $n_right $n_top
-    set x_ibr [riser_x [expr {$n_right + 0.6}] $::phase_n]
-    set right [row_mim stage3 C3 [riser_x [expr {$x_ibr + 2.5}] $::phase_n] up]
+    set x_ibr [riser_x [expr {$n_right + 0.6}] $x0]
+    set right [row_mim stage3 C3 [riser_x [expr {$x_ibr + 2.5}] $x0] up]
     lappend ::risers $x_ibr
-    set base [expr {$n_top + 1.2}]
 
     # channel, then the P row above it with its diffusions aligned on the gate side
     set order {o3 zg n3 ibr z o2}
-    foreach net $order i [lsearch -all $order *] { set track($net) [expr {$base + 0.8 * $i}] }
+    foreach net $order i [lsearch -all $order *] { set track($net) [expr {$n_top + 1.2 + 0.8 * $i}] }
     set p_bottom [expr {$track(o2) + 1.2}]
     set ::ring_side(bottom) $top
     set x [expr {$x0 + 4.5}]
     foreach name {MA MO M3A MRP M3P} cell {stage2 stage2 stage3 stage3 stage3} {
-        set y0 [expr {$p_bottom + 1.3 + [size $cell $name w] / double([size $cell $name nf])}]
-        set x [row_device $cell $name $x $y0 bottom $phase_p]
+        set x [row_device $cell $name $x [expr {$p_bottom + 1.3 + [size $cell $name w] / double([size $cell $name nf])}] bottom [expr {$x0 + 0.7}]]
     }
     set p_right [expr {max($x - 0.2, $n_right)}]
     ring s23_pring ntap $x0 $p_bottom $p_right $top
     set right [expr {max($right, $p_right)}]
 
-    # Rz along the top, as one stripe with a dummy on each side
+    # Rz along the top as the schematic has it, one stripe, with a dummy stripe on each side
     set rz_y [expr {$top + 4.0}]
-    set rz_x [expr {$x_zg + [size stage2 RZ l] / 2.0 + 1.0}]
-    place [device res_high_po_0p35 w [size stage2 RZ w] l [size stage2 RZ l]] $rz_x $rz_y 90
     set half [expr {[size stage2 RZ l] / 2.0 + 1.0}]
-    foreach dy {-1.2 1.2} { hwire poly [expr {$rz_y + $dy}] [expr {$rz_x - $half - 1.08}] [expr {$rz_x + $half + 1.08}] 0.35 }
-    foreach x [list $x_zg [expr {$rz_x + $half}]] { via 1 $x $rz_y }
-    hwire m2 $rz_y $x_z [expr {$rz_x + $half}]
-    lappend terms(zg) $x_zg $rz_y
-    lappend terms(z) $x_z $rz_y
-    via 2 $x_zg $rz_y
-    via 2 $x_z $rz_y
+    place [device res_high_po_0p35 w [size stage2 RZ w] l [size stage2 RZ l]] [expr {$x_zg + $half}] $rz_y 90
+    foreach dy {-1.2 1.2} { hwire poly [expr {$rz_y + $dy}] [expr {$x_zg - 1.08}] [expr {$x_zg + 2 * $half + 1.08}] 0.35 }
+    foreach x [list $x_zg [expr {$x_zg + 2 * $half}]] { via 1 $x $rz_y }
+    hwire m2 $rz_y $x_z [expr {$x_zg + 2 * $half}]
+    foreach net {zg z} x [list $x_zg $x_z] {
+        via 2 $x $rz_y
+        lappend terms($net) $x $rz_y
+    }
 
     # MA's gate straight up to the o1 run; tracks and risers, ibr down to its pin
     lassign $terms(o1) x y
@@ -765,12 +582,11 @@ proc draw_stages {x0 top y_o1} {
         hwire m2 $track($net) [lindex $xs 0] [expr {$net eq "o3" ? $right + 1.0 : [lindex $xs end]}]
         name $net m2 [lindex $xs 0] $track($net)
     }
-    pin ibr m3 [expr {$x_ibr - 0.15}] $::edge_bottom [expr {$x_ibr + 0.15}] [expr {$::edge_bottom + 0.6}]
+    bottom_pin ibr $x_ibr 0.3
     tie $n_left $n_right 0
     tie $x0 $p_right $top
     return [dict create right $right o3 $track(o3)]
 }
-
 # Stage 4: MN at the bottom and Mf at the top, each in a double ring. Drains fill the half of
 # every finger that faces the out trunk on the right and sources the other half, each with a
 # via array into an m3 band; the source bands go up to the device's own m4 strap, which
