@@ -128,18 +128,20 @@ proc tap_strip {kind x1 x2 y {metal 0}} {
     }
 }
 
-# N-tap ring in an n-well ring, drawn here because the kit's ring wells its whole inside
-proc well_ring {x1 y1 x2 y2} {
+# Second rings of the output devices, drawn here: the kit's n-tap ring wells its whole inside,
+# and its p-tap ring round a p-device turns that device's diffusion into tap
+proc tap_ring {kind x1 y1 x2 y2} {
+    set well [expr {$kind eq "ntap"}]
     foreach {a b c d} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2] {
-        rect nwell [expr {$a - 0.5}] [expr {$b - 0.5}] [expr {$c + 0.5}] [expr {$d + 0.5}]
-        tap_strip ntap [expr {$a - 0.125}] [expr {$c + 0.125}] $b 1
+        if {$well} { rect nwell [expr {$a - 0.5}] [expr {$b - 0.5}] [expr {$c + 0.5}] [expr {$d + 0.5}] }
+        tap_strip $kind [expr {$a - 0.125}] [expr {$c + 0.125}] $b 1
     }
     foreach x [list $x1 $x2] {
-        rect nwell [expr {$x - 0.5}] [expr {$y1 - 0.5}] [expr {$x + 0.5}] [expr {$y2 + 0.5}]
-        rect nsd [expr {$x - 0.125}] $y1 [expr {$x + 0.125}] $y2
+        if {$well} { rect nwell [expr {$x - 0.5}] [expr {$y1 - 0.5}] [expr {$x + 0.5}] [expr {$y2 + 0.5}] }
+        rect [expr {$well ? "nsd" : "psd"}] [expr {$x - 0.125}] $y1 [expr {$x + 0.125}] $y2
         rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
         setbox [expr {$x - 0.085}] [expr {$y1 + 0.6}] [expr {$x + 0.085}] [expr {$y2 - 0.6}]
-        paint nsc
+        if {$well} { paint nsc } else { sky130::subconn_draw }
         setbox [expr {$x - 0.085}] [expr {$y1 + 0.7}] [expr {$x + 0.085}] [expr {$y2 - 0.7}]
         sky130::mcon_draw vert
     }
@@ -541,6 +543,16 @@ proc draw_stages {x0 top y_o1} {
     set right [row_mim stage3 C3 [riser_x [expr {$x_ibr + 2.5}] $x0] up]
     lappend ::risers $x_ibr
 
+    # MN next to C3, so that o3 stays short, in a p-tap ring and an n-well ring
+    set x1 [expr {$right + 2.8}]
+    set mn [output_device MN n $x1 0 $top]
+    lassign [dict get $mn box] - - x2 y2
+    ring mn_ring ptap $x1 0 $x2 $y2
+    tap_ring ntap [expr {$x1 - 1.8}] -1.8 [expr {$x2 + 1.8}] [expr {$y2 + 1.8}]
+    tie $x1 $x2 0
+    lappend terms(o3) {*}[dict get $mn gate]
+    set right [expr {$x2 + 2.3}]
+
     # channel, then the P row above it with its diffusions aligned on the gate side
     set order {o3 zg n3 ibr z o2}
     foreach net $order i [lsearch -all $order *] { set track($net) [expr {$n_top + 1.2 + 0.8 * $i}] }
@@ -550,8 +562,9 @@ proc draw_stages {x0 top y_o1} {
     foreach name {MA MO M3A MRP M3P} cell {stage2 stage2 stage3 stage3 stage3} {
         set x [row_device $cell $name $x [expr {$p_bottom + 1.3 + [size $cell $name w] / double([size $cell $name nf])}] bottom [expr {$x0 + 0.7}]]
     }
-    set p_right [expr {max($x - 0.2, $n_right)}]
+    set p_right [expr {max($x - 0.2, $right)}]
     ring s23_pring ntap $x0 $p_bottom $p_right $top
+    vwire m1 [expr {$x2 + 1.0}] [expr {$y2 + 1.8}] $p_bottom 0.23
     set right [expr {max($right, $p_right)}]
 
     # Rz along the top as the schematic has it, one stripe, with a dummy stripe on each side
@@ -579,13 +592,13 @@ proc draw_stages {x0 top y_o1} {
             lappend xs $x
         }
         set xs [lsort -real $xs]
-        hwire m2 $track($net) [lindex $xs 0] [expr {$net eq "o3" ? $right + 1.0 : [lindex $xs end]}]
+        hwire m2 $track($net) [lindex $xs 0] [lindex $xs end]
         name $net m2 [lindex $xs 0] $track($net)
     }
     bottom_pin ibr $x_ibr 0.3
     tie $n_left $n_right 0
     tie $x0 $p_right $top
-    return [dict create right $right o3 $track(o3)]
+    return [dict create right $right mn $mn]
 }
 # Stage 4: MN at the bottom and Mf at the top, each in a double ring. Drains fill the half of
 # every finger that faces the out trunk on the right and sources the other half, each with a
@@ -639,38 +652,24 @@ proc output_device {name type x1 y1 top} {
     return [dict create box [list $x1 $y1 $x2 $y2] drain $drain source $source left $xa gate [list $xg $yg]]
 }
 
-proc draw_stage4 {x0 top y_o1 y_o3} {
-    set a [expr {$x0 + 0.4}]
-    set b [expr {$x0 + 1.2}]
+proc draw_stage4 {x0 top y_o1 mn} {
     set x1 [expr {$x0 + 4.2}]
-    set mn [output_device MN n $x1 0 $top]
     set mf [output_device MF p $x1 0 $top]
-    lassign [dict get $mn box] - - mn_x2 mn_y2
-    lassign [dict get $mf box] - mf_y1 mf_x2
-    if {$y_o1 < $mn_y2 + 3.0 || $y_o1 > $mf_y1 - 3.0} { error "stage 4: the o1 run at $y_o1 misses the gap between MN and Mf" }
+    lassign [dict get $mf box] - y1 x2
+    if {$y_o1 > $y1 - 3.0} { error "stage 4: the o1 run at $y_o1 runs into Mf" }
 
-    # rings: p-tap and n-well round MN, n-tap and p-tap round Mf
-    set x2 [expr {max($mn_x2, $mf_x2)}]
-    ring mn_ring ptap $x1 0 $x2 $mn_y2
-    well_ring [expr {$x1 - 1.8}] -1.8 [expr {$x2 + 1.8}] [expr {$mn_y2 + 1.8}]
-    ring mf_ring ntap $x1 $mf_y1 $x2 $top
-    ring mf_tap ptap [expr {$x1 - 1.8}] [expr {$mf_y1 - 1.8}] [expr {$x2 + 1.8}] [expr {$top + 1.8}]
-    foreach strap [list $a $b] ring [list $mn_y2 $mf_y1] end [list $top 0] {
-        set yr $ring
-        hwire m2 $yr $strap [expr {$x1 - 1.8}]
-        via 1 [expr {$x1 - 1.8}] $yr
-        via 2 $strap $yr
-        vwire m3 $strap $yr $end 0.4
-        via 3 $strap $end
-    }
-    tie $x1 $x2 0
+    # Mf's rings: the n-tap ring on the vdd strap, the p-tap ring down to vss on m2, which
+    # crosses MN's out band
+    ring mf_ring ntap $x1 $y1 $x2 $top
+    tap_ring ptap [expr {$x1 - 1.8}] [expr {$y1 - 1.8}] [expr {$x2 + 1.8}] [expr {$top + 1.8}]
+    set b [expr {$x0 + 1.2}]
+    hwire m2 $y1 $b [expr {$x1 - 1.8}]
+    via 1 [expr {$x1 - 1.8}] $y1
+    vwire m2 $b $y1 0
+    via 2 $b 0
+    via 3 $b 0
+    rect m3 [expr {$b - 0.25}] -0.25 [expr {$b + 0.25}] 0.25
     tie $x1 $x2 $top
-
-    # gates: o3 down to MN, o1 up to Mf
-    lassign [dict get $mn gate] xg yg
-    hwire m2 $y_o3 [expr {$x0 - 1.0}] $xg
-    via 2 $xg $y_o3
-    vwire m3 $xg $yg $y_o3
     lassign [dict get $mf gate] xg yg
     vwire m3 $xg $yg $y_o1
     via 3 $xg $y_o1
@@ -735,7 +734,7 @@ if {[catch {
     set stage1 [draw_stage1 [expr {[dict get $trim right] + 3.0}] $top]
     set y_o1 [expr {[lindex [dict get $stage1 gap] 0] + 2.5}]
     set stages [draw_stages [expr {[dict get $stage1 right] + 2.0}] $top $y_o1]
-    set stage4 [draw_stage4 [expr {[dict get $stages right] + 2.0}] $top $y_o1 [dict get $stages o3]]
+    set stage4 [draw_stage4 [expr {[dict get $stages right] + 2.0}] $top $y_o1 [dict get $stages mn]]
     set cm [draw_cm [expr {[dict get $stage4 right] + 2.0}] [expr {$top / 2.0}] $y_o1 [dict get $stage4 trunk]]
 
     # o1 run
