@@ -683,6 +683,10 @@ proc draw_stage4 {x0 top y_o1 mn} {
         lassign [dict get $device source] ya yb
         rect m4 [dict get $device left] $ya [expr {$xp + 1.0}] $yb
     }
+    # past MN's rings its out band and its strap widen into the free space above them
+    set past [expr {[lindex [dict get $mn box] 2] + 0.5}]
+    rect m3 $past [lindex [dict get $mn drain] 0] [expr {$xt + 1.0}] [expr {[lindex [dict get $mn drain] 0] + 2.8}]
+    rect m4 $past [lindex [dict get $mn source] 1] [expr {$xp + 1.0}] [expr {[lindex [dict get $mn source] 1] + 4.75}]
     set t1 [lindex [lsort -real [dict get $mn drain]] 0]
     set t2 [lindex [lsort -real [dict get $mf drain]] end]
     rect m3 $xt $t1 [expr {$xt + 4.0}] $t2
