@@ -281,7 +281,7 @@ proc draw_stage1 {x0 top} {
         vwire m3 $spine($net) [expr {$net in {ib1 inp inn} ? $::edge_bottom : [lindex $ys 0]}] [lindex $ys end] 0.4
         if {$net in {ib1 inp inn}} { bottom_pin $net $spine($net) }
     }
-    name d1 m3 $spine(d1) [lindex [lsort -real $reach(d1)] end]
+    name d1 m3 $spine(d1) [expr {[lindex [lsort -real $reach(d1)] end] - 0.5}]
     tie $x0 $x2 0
     tie $x0 $x2 $top
     return [dict create right [expr {$x - 0.2}] o1 $spine(o1) gap [list $pring_top $nring_bottom]]
@@ -593,7 +593,7 @@ proc draw_stages {x0 top y_o1} {
         }
         set xs [lsort -real $xs]
         hwire m2 $track($net) [lindex $xs 0] [lindex $xs end]
-        name $net m2 [lindex $xs 0] $track($net)
+        name $net m2 [expr {[lindex $xs 0] + 0.4}] $track($net)
     }
     bottom_pin ibr $x_ibr 0.3
     tie $n_left $n_right 0
@@ -747,7 +747,7 @@ if {[catch {
     via 3 $x $y_o1
     via 3 [dict get $stage1 o1] $y_o1
     hwire m4 $y_o1 $x [lindex $cm 0] 0.6
-    name o1 m4 $x $y_o1
+    name o1 m4 [expr {$x + 1.0}] $y_o1
 
     # supply straps
     set x [dict get $stage4 pin]
