@@ -523,7 +523,6 @@ proc row_mim {cell name xt side} {
 
 proc draw_stages {x0 top y_o1} {
     global terms
-    set ::phase_n $x0
     set x_zg [expr {$x0 + 0.7}]
     set x_z [expr {$x0 + 2.1}]
     lappend ::risers $x_zg $x_z
@@ -564,8 +563,10 @@ proc draw_stages {x0 top y_o1} {
     }
     set p_right [expr {max($x - 0.2, $right)}]
     ring s23_pring ntap $x0 $p_bottom $p_right $top
-    vwire m1 [expr {$x2 + 1.0}] [expr {$y2 + 1.8}] $p_bottom 0.23
     set right [expr {max($right, $p_right)}]
+
+    # MN's n-well ring up to the P ring's vdd
+    vwire m1 [expr {$x2 + 1.0}] [expr {$y2 + 1.8}] $p_bottom 0.23
 
     # Rz along the top as the schematic has it, one stripe, with a dummy stripe on each side
     set rz_y [expr {$top + 4.0}]
@@ -600,10 +601,11 @@ proc draw_stages {x0 top y_o1} {
     tie $x0 $p_right $top
     return [dict create right $right mn $mn]
 }
-# Stage 4: MN at the bottom and Mf at the top, each in a double ring. Drains fill the half of
-# every finger that faces the out trunk on the right and sources the other half, each with a
-# via array into an m3 band; the source bands go up to the device's own m4 strap, which
-# meets the core's strap only at the supply pin.
+
+# Output devices, MN (type n, gates up) and Mf (type p, gates down). Drains fill the half of
+# every finger next to the gates and sources the other half, each with a via array into an m3
+# band. The source band goes up to the device's own m4 strap, which meets the core's strap
+# only at the supply pin.
 proc output_device {name type x1 y1 top} {
     set nf [size stage4 $name nf]
     set fw [expr {[size stage4 $name w] / double($nf)}]
