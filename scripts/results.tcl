@@ -19,7 +19,7 @@ proc slurp {path} {
 }
 
 proc number {value} {
-    string trimright [format %#.4g $value] .
+    format %.4g $value
 }
 
 proc wrap {text width} {
