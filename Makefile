@@ -44,7 +44,14 @@ drift: netlist layout
 	tclsh scripts/drift.tcl
 
 test: netlist scripts-test model-test signoff
+	$(MAKE) results
 	@echo "== signoff/pending"; cat signoff/pending
+
+# README's results table from the reports of the last signoff runs
+.PHONY: results
+results:
+	echo 'exit [catch {package require json; package require csv}]' | tclsh || { apt-get update && apt-get install -y tcllib; }
+	tclsh scripts/results.tcl README.md build/signoff/refbuf build/signoff/ota4
 
 blocks: netlist
 	@set -e; for b in bias stage1 chain floor; do for c in tt ss_cold; do signoff sim signoff/refbuf.toml $$b --corner $$c; done; done
