@@ -37,9 +37,25 @@ run outside CI.
 
 ## Results
 
-Figures are from `signoff sim signoff/refbuf.toml BENCH --corner C` on this tree. "ext" marks
-a figure simulated on the extracted core (ota4 drawn, Magic extraction with capacitance, the
-bias cell as schematic); "sch" one from the schematic core with estimated wire loads, used by
+We sign off two configurations with `signoff run`: `signoff/refbuf.toml` (the whole buffer over
+the five corners and mismatch) and `signoff/ota4.toml` (the drawn core, with DRC, LVS and its
+own loop row). The table between the two marker lines is written by `make results`
+(`scripts/results.tcl`) from their reports in `build/signoff/*/report.json`, and `make test`
+rewrites it after its sign-off runs, so no figure in it is typed. Most rows are simulated on the
+extracted core (ota4 drawn and extracted with capacitance, the bias cell as schematic). The
+block-bench rows (ab_floor, ab_floor_n, idle_spread, bias_margin, iref_headroom,
+stage1_margin) run on a schematic copy of the core with estimated wire loads, because they read
+device operating points by name. model_gbw, model_pm and the hs rows come from the model bench,
+which fits the real-number model (`model/refbuf.sv`) to the extracted core at each corner. Rows
+that are missed stand in `signoff/pending` with their cause. The other documents refer to this
+table for these figures.
+
+<!-- results: written by make results (scripts/results.tcl) from build/signoff/*/report.json -->
+
+The table below predates the fifth corner (ff_hot) and the generated form, and is replaced by
+the next `make results`. Its figures are from `signoff sim signoff/refbuf.toml BENCH --corner C`.
+"ext" marks a figure simulated on the extracted core (ota4 drawn, Magic extraction with
+capacitance, the bias cell as schematic); "sch" one from the schematic core with estimated wire loads, used by
 the block benches that read device operating points; "model" one from the real-number model
 (model/refbuf.sv) fitted by the model bench to the extracted core at that corner. Rows that are
 missed stand in `signoff/pending` with their figures.
@@ -79,7 +95,10 @@ missed stand in `signoff/pending` with their figures.
 | core_gm_400p: the core alone, 400 pF (ota4.toml) | >= 10 dB | 23.3 | 26.7 | 25.0 | 22.1 | ota4 loop, ext |
 
 The supply current, the trim's span and step and settle_tt are rows at tt alone; their other
-columns are printed for information. The drawn core passes DRC and LVS (signoff/ota4.toml).
+columns are printed for information.
+
+<!-- end of results -->
+
 The datasheet is `doc/datasheet.md`.
 
 ## Set-up and use
