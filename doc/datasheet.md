@@ -43,12 +43,12 @@ current below is the vdd pin alone.
 
 ## Electrical characteristics
 
-The figures are those of the results table in [README.md](../README.md), from `signoff sim
-signoff/refbuf.toml BENCH --corner C` on this tree at the four CI corners below. Typical is
-tt, and min and max name the corner that gives them. Every loop figure is the worse of 0.7 V
-and 1.1 V. "ext" marks a figure simulated on the extracted core (Magic extraction with
-capacitance, the bias cell as schematic) and "sch" one from the schematic core with
-estimated wire loads. The model's agreement is given after the table.
+Every figure of these parameters is in the results table of [README.md](../README.md#results),
+written by `make results` from the last sign-off run. Its rows are named in the last column
+below, and each corner column there gives the worst case over the conditions listed here. Every
+loop figure is the worse of 0.7 V and 1.1 V. "ext" marks a figure simulated on the extracted core
+(Magic extraction with capacitance, the bias cell as schematic) and "sch" one from the schematic
+core with estimated wire loads.
 
 | corner | process | vdd (V) | temp (C) | passives |
 |---|---|---|---|---|
@@ -57,53 +57,56 @@ estimated wire loads. The model's agreement is given after the table.
 | ss_hot | ss | 1.62 | 85 | high |
 | ff_cold | ff | 1.98 | -40 | low |
 
-| parameter | conditions | min | typ | max | unit | limit | bench | level |
-|---|---|---|---|---|---|---|---|---|
-| settling time to 0.1 % of a 10 mV step | 400 pF and 12 nF, 0.7 and 1.1 V, worse edge | 2.46 (ss_cold) | 2.75 | 3.06 (ss_hot) | us | <= 6 | settle | ext |
-| phase margin | 12 nF | 50.0 (ff_cold) | 52.0 | 63.4 (ss_cold) | deg | >= 45 | loop | ext |
-| phase margin | 400 pF and 2.2 nF | 78.8 (ff_cold) | 79.4 | 82.9 (ss_cold) | deg | >= 45 | loop | ext |
-| phase margin (stretch) | 15 nF | 45.1 (ff_cold) | 47.1 | 58.6 (ss_cold) | deg | >= 40 | loop | ext |
-| gain margin | 400 pF | 20.5 (ff_cold) | 22.0 | 25.6 (ss_cold) | dB | >= 10 | loop | ext |
-| gain margin | 2.2 nF and 12 nF | 11.0 (ff_cold) | 12.4 | 14.2 (ss_hot) | dB | >= 10 | loop | ext |
-| unity-gain frequency | 12 nF | 0.692 (ss_hot) | 0.885 | 1.158 (ff_cold) | MHz | >= 0.6 | loop | ext |
-| DC open-loop gain | | 93.1 (ff_cold) | 95.3 | 98.1 (ss_cold) | dB | >= 90 | loop | ext |
-| closed-loop peaking (project) | 400 pF and 12 nF | 0.00 (ss_cold) | 1.19 | 1.61 (ff_cold) | dB | <= 3 | loop | ext |
-| local Miller loop gain margin (project) | 400 pF | 7.4 (ss_cold) | 12.0 | 12.4 (ff_cold) | dB | >= 6 | loopl | ext |
-| local Miller loop phase margin (project) | 400 pF | 46.0 (ff_cold) | 49.2 | 52.4 (ss_hot) | deg | >= 30 | loopl | ext |
-| supply current | idle, 12 nF | 149.9 (tt) | 149.9 | 165.0 (ss_cold) | uA | <= 300 at tt | iq | ext |
-| offset before trim | code 0, 0.9 V, 30 samples | -3.65 (ss_cold) | -3.13 to +2.16 | +2.33 (ff_cold) | mV | +-12 | offset | ext |
-| offset after trim, worst sample | worst of 0.7, 0.9 and 1.1 V, 30 samples trimmed at their own corner | 0.207 (ss_cold) | 0.242 | 0.272 (ff_cold) | mV | <= 0.4 | trim | ext |
-| trim span | 0.9 V, no mismatch | 10.47 (ss_cold) | 12.11 | 13.40 (ss_hot) | mV | >= 12 at tt | trimdac | ext |
-| trim step | 0.9 V, no mismatch | 0.345 (ss_cold) | 0.398 | 0.440 (ss_hot) | mV | <= 0.4 at tt | trimdac | ext |
-| trim step over 30 samples (project) | 0.9 V, largest of the samples | | 0.631 (missed) | | mV | <= 0.4 at tt | trimdac | ext |
-| start-up error | 200 us after a 10 us supply ramp | 0.107 (tt) | 0.107 | 0.470 (ss_cold) | mV | <= 1 | powerup | ext |
-| start-up error (project) | after a 100 ns supply ramp | 0.107 (tt) | 0.107 | 0.470 (ss_cold) | mV | <= 1 | powerfast | ext |
-| large-step settling to 1 mV (project) | 0.7 to 1.1 V and back, 400 pF and 12 nF | 4.05 (ff_cold) | 4.82 | 6.00 (ss_hot) | us | <= 15 | bigstep | ext |
-| ripple at rest (project) | after both supply ramps and the large step | 0.0001 (ss_cold) | 0.014 | 0.021 (ff_cold) | uV | <= 10 | powerup, powerfast, bigstep | ext |
-| supply rejection (stretch) | 100 kHz, 400 pF | 16.6 (ss_hot, missed) | 18.6 (missed) | 20.7 (ff_cold, missed) | dB | >= 40 | psrr | ext |
-| iref pin headroom, vdd - V(iref) (project) | | 0.705 (ss_cold) | 0.954 | 1.135 (ff_cold) | V | >= 0.35 | bias | sch |
+The fifth corner, ff_hot, is ff at 1.62 V and 85 C with low passives. Typical is tt.
+
+| parameter | conditions | unit | limit | bench | level | row |
+|---|---|---|---|---|---|---|
+| settling time to 0.1 % of a 10 mV step | 400 pF and 12 nF, 0.7 and 1.1 V, worse edge | us | <= 6 | settle | ext | settle |
+| phase margin | 12 nF | deg | >= 45 | loop | ext | pm_12n |
+| phase margin | 400 pF and 2.2 nF | deg | >= 45 | loop | ext | pm_range |
+| phase margin (stretch) | 15 nF | deg | >= 40 | loop | ext | pm_15n |
+| gain margin | 400 pF | dB | >= 10 | loop | ext | gm_400p |
+| gain margin | 2.2 nF and 12 nF | dB | >= 10 | loop | ext | gm_range |
+| unity-gain frequency | 12 nF | MHz | >= 0.6 | loop | ext | gbw_12n |
+| DC open-loop gain | | dB | >= 90 | loop | ext | adc |
+| closed-loop peaking (project) | 400 pF and 12 nF | dB | <= 3 | loop | ext | cl_peak |
+| local Miller loop gain margin (project) | 400 pF and 12 nF | dB | >= 6 | loopl | ext | loc_gm |
+| local Miller loop phase margin (project) | 400 pF and 12 nF | deg | >= 30 | loopl | ext | loc_pm |
+| supply current | idle, 12 nF | uA | <= 300 at tt | iq | ext | idd |
+| offset before trim | code 0, 0.9 V, 30 samples | mV | +-12 | offset | ext | offset_raw, offset_raw_corners |
+| offset after trim, worst sample | worst of 0.7, 0.9 and 1.1 V, 30 samples trimmed at their own corner | mV | <= 0.4 | trim | ext | offset_trim, offset_trim_corners |
+| trim span | 0.9 V, no mismatch | mV | >= 12 at tt | trimdac | ext | trim_span, trim_span_corners |
+| trim step | 0.9 V, no mismatch | mV | <= 0.4 at tt | trimdac | ext | trim_step |
+| trim step over 30 samples (project) | 0.9 V, largest of the samples | mV | <= 0.4 at tt | trimdac | ext | trim_step_seeds |
+| start-up error | 200 us after a 10 us supply ramp | mV | <= 1 | powerup | ext | startup |
+| start-up error (project) | after a 100 ns supply ramp | mV | <= 1 | powerfast | ext | fast_start |
+| large-step settling to 1 mV (project) | 0.7 to 1.1 V and back, 400 pF and 12 nF | us | <= 15 | bigstep | ext | big_settle |
+| ripple at rest (project) | after both supply ramps and the large step | uV | <= 10 | powerup, powerfast, bigstep | ext | start_ripple, fast_ripple, big_ripple |
+| supply rejection (stretch) | 100 kHz, 400 pF | dB | >= 40 | psrr | ext | psrr |
+| iref pin headroom, vdd - V(iref) (project) | | V | >= 0.35 | bias | sch | iref_headroom |
 
 The supply current, the trim span and the trim step are bounded at tt alone, and the offset
-after trim at tt and 27 C. Their other corners are given for information. Rows marked
-"project" are the project's own, and the rows on the circuit's inner nodes (output-stage
-floor, idle current, saturation margins) are in README.md.
+after trim at tt and 27 C. Rows marked "project" are the project's own, and the rows on the
+circuit's inner nodes (output-stage floor, idle current, saturation margins) are in the same
+results table.
 
 ## Real-number model
 
 model/refbuf.sv (real-valued ports, a fixed 1 ns step, Icarus) models the buffer for chip
-simulation. Its H(s) is fitted by the model bench to the extracted core at each corner, and its
-gain-bandwidth at 12 nF, simulated from the model itself, agrees with the transistors' within
-0.28 % (tt), 0.29 % (ss_cold), 0.30 % (ss_hot) and 0.31 % (ff_cold), against a 15 % limit
-(`signoff sim signoff/refbuf.toml model --corner C`, model). The model's own phase margin at
-12 nF is 53.3 to 66.2 deg over the four corners. The model is linear, so it does not show the
-output stage's current limit (doc/settle_load.md).
+simulation. Its H(s) is fitted by the model bench to the extracted core at each corner. Its
+gain-bandwidth at 12 nF, simulated from the model itself, is held within 15 % of the
+transistors' (row model_gbw), and its own phase margin at 12 nF to at least 45 deg (row
+model_pm). Both rows and the fitted H(s) terms (rows hs_adc to hs_fz1) are in the README's
+results table. The model is linear, so it does not show the output stage's current limit
+(doc/settle_load.md).
 
 ## Curves
 
 The curves are drawn by `make datasheet` (scripts/datasheet.tcl with the gnuplot scripts
 scripts/*.gp) from fresh runs of `signoff sim signoff/refbuf.toml BENCH --corner tt` on the
-extracted core. Their printed figures agree with the table above. The trimdac bench prints
-only its span and step, so the trim transfer comes from a plotting copy of it
+extracted core. Each caption names the run and the load or level of its figures, so they can
+be better than the results table, which keeps the worst over loads and levels. The trimdac
+bench prints only its span and step, so the trim transfer comes from a plotting copy of it
 (benches/curves/trimdac.sp) run on the header and netlist of the trimdac run. The script
 checks that the copy gives the same span and step.
 
@@ -131,8 +134,8 @@ overshoots to 1.228 V. The ripple left at rest is 0.019 uV or less.
 
 Offset against trim code at 0.9 V with no mismatch (trimdac, tt, ext). The span is 12.11 mV
 (the smaller of the two directions) and the largest step between neighbouring codes is
-0.398 mV. Over 30 mismatch samples the largest step grows to 0.631 mV, which misses the
-project's row on the step, while the trimmed offset still holds.
+0.398 mV. Over 30 mismatch samples the largest step grows past 0.4 mV and misses the
+project's row trim_step_seeds, while the trimmed offset still holds.
 
 ![Offset before and after trim over 30 samples](offset_tt.png)
 
@@ -149,15 +152,15 @@ common-centroid with dummies inside a guard ring, and the trim units form one re
 
 ## Known limits
 
-These rows are missed and stand in signoff/pending with their figures:
+These rows are missed and stand in signoff/pending with their figures and causes. Their
+figures at each corner are in the README's results table.
 
-- The largest trim step over 30 samples is 0.631 mV against the project's 0.4 mV. The
-  units' current mismatch shows at the carry from code 15 to 16 (design notes, item 19).
-- Supply rejection at 100 kHz with 400 pF is 16.6 to 20.7 dB against the stretch goal of
-  40 dB. It is bounded by the loop gain at 100 kHz.
-- The sink device MN of the output stage falls to 0.031 uA or less during a rising 10 mV
-  edge into 12 nF (project row ab_floor_n, floor bench, sch). The edge still settles within
-  the limit.
+- The largest trim step over 30 samples misses the project's 0.4 mV (row trim_step_seeds).
+  The units' current mismatch shows at the carry from code 15 to 16 (design notes, item 19).
+- Supply rejection at 100 kHz with 400 pF is far below the stretch goal of 40 dB (row psrr).
+  It is bounded by the loop gain at 100 kHz.
+- The sink device MN of the output stage is nearly cut off during a rising 10 mV edge into
+  12 nF (project row ab_floor_n, floor bench, sch). The edge still settles within the limit.
 - The crossing corner fast and hot at the low supply, which CI does not run, misses several
   rows, among them the DC gain, the phase margin at 12 nF and the closed-loop peaking
   ([crossings.md](crossings.md)).
