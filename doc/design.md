@@ -18,11 +18,12 @@ outer Miller capacitor Cm from out to o1, and an active zero block inside stage 
 | stage1 | inp, inn to o1 | inverting from inp | 2 x 2.2 uA | ib1 from the bias cell |
 | stage2 | o1 to o2 | non-inverting | 2 x 6.8 uA | gma's gate at o1 = d1 |
 | stage3 | o2 to o3 | non-inverting | 2 x 6.8 uA, replica 2.1 uA | ibr into a replica of the load |
-| stage4 | o1 and o3 to out | inverting on both paths | 80 to 95 uA idle | Mf's gate at o1 = d1 |
+| stage4 | o1 and o3 to out | inverting on both paths | idle, row idle_spread | Mf's gate at o1 = d1 |
 
 Stage 1 is an nfet_01v8_lvt pair (W=60 L=2) with a PMOS mirror load (M3, M4) and a simple
 tail. Its gm1 of about 55 uS and Cm of 8.9 pF set the gain-bandwidth near gm1 / (2 pi Cm),
-about 1 MHz (0.69 to 1.16 MHz at 12 nF over the corners, extracted core). The trim DAC adds a signed current at o1.
+about 1 MHz. What the extracted core reaches at 12 nF is row gbw_12n of the README's results
+table. The trim DAC adds a signed current at o1.
 
 Stage 2 is the active zero block. gma (MA, a PMOS on o1) drives the diode gmz (MZ), whose
 gate is reached through Rz with Cz to ground, and gmb (MB) copies MZ into the PMOS diode MO
@@ -46,15 +47,17 @@ load's gate, and then MA carries about three load currents and Mf about forty. T
 gain pins o1 to whatever value makes M3C's current equal M3P's, so a ratio error anywhere in
 the chain moves o1 by only a few millivolts. What does move o1 against d1 is the difference
 between MA (L=1) and the load (L=2) over the corners: 4 to 44 mV (chain bench, schematic
-core), which stage 1's gain of about 75 turns into 0.05 to 0.6 mV of systematic offset. The trim removes it with the random
-part. The chain bench prints gma's current, o1 - d1 and the idle output current, and the row
-idle_spread holds the idle current inside 60 to 120 uA at every corner.
+core), which stage 1's gain of about 75 turns into 0.05 to 0.6 mV of systematic offset. The
+trim removes it with the random part. The chain bench prints gma's current, o1 - d1 and the
+idle output current, and the row idle_spread holds the idle current inside 60 to 120 uA at
+every corner.
 
 ## Two loops
 
 Two loops must hold. The outer loop, broken at inn, is the buffer's own. The local Miller
 loop runs from o1 through stages 2 to 4 to out, and through Cm back to o1. Its crossing scales
-with Cm / C_L, so it moves from about 2 MHz at 12 nF to about 20 MHz at 400 pF.
+with Cm / C_L, so it moves from 1.87 MHz at 12 nF to 21.3 MHz at 400 pF (loopl at tt, vin
+0.9 V, extracted core).
 
 At 12 nF the local loop must cross well above the outer unity-gain frequency, or the outer
 loop loses phase. At 400 pF it must still have margin, where the zero of the active block
@@ -63,12 +66,14 @@ on o3 was sized between the two: a larger o3 capacitance buys local margin at 40
 costs the outer gain margin at 12 nF (design notes, item 14).
 
 Both loops are benches. loop breaks the outer loop at inn (T = -v(out)/v(inn), sweep from
-1 mHz, since the DC gain is 93 to 100 dB). loopl opens the local loop between out and Cm's
-top plate with inn AC-grounded. Cm sits inside the drawn core, so the bench moves Cm's units
-onto a new port of a copy of the netlist (scripts/loopl.tcl) and injects there in series. Small-signal margins do not show a limit cycle, so every loop is also shown in
-transient: a step across the output range both ways (bigstep), a 10 us supply ramp
+1 mHz, since the DC gain of row adc puts the dominant pole below 1 Hz). loopl opens the local
+loop between out and Cm's top plate with inn AC-grounded. Cm sits inside the drawn core, so
+the bench moves Cm's units onto a new port of a copy of the netlist (scripts/loopl.tcl) and
+injects there in series. Small-signal margins do not show a limit cycle, so every loop is
+also shown in transient: a step across the output range both ways (bigstep), a 10 us supply ramp
 (powerup) and a 100 ns one (powerfast), at both load ends, each judged on the ripple left at
-rest with a 2 ns step ceiling.
+rest. The step ceiling is 2 ns at 400 pF and 10 ns at 12 nF, at most a twentieth of the local
+loop's period at that load.
 
 ## Bias
 
@@ -105,8 +110,8 @@ the bilinear transform at a fixed 1 ns step, plus the offset against trim code a
 clamp. Its parameters come from the model bench, which runs the loop's AC on the extracted
 core at 400 pF, 2.2 nF and 12 nF at the corner, fits H(s) at each load and the law of w_o
 against C_L (an exponent of 0.58 to 0.70), and then simulates the model in Icarus to compare
-gain-bandwidths at 12 nF. The model agrees within 0.3 % there. It is linear, so it does not
-show the output stage's current limit on large or fast edges (doc/settle_load.md).
+gain-bandwidths at 12 nF (row model_gbw in the README's results table). It is linear, so it
+does not show the output stage's current limit on large or fast edges (doc/settle_load.md).
 
 ## Pins
 
