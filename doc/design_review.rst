@@ -3,12 +3,13 @@ Design review: findings and where they stand
 
 Each finding of the plan's review (R1 to R11), the two cases that held for the plan, and
 the findings of the first landing (V1 to V8) and of revision 2 (W1 to W4) has one line
-below, with the run or test that answers it and its result now. Runs are
-``signoff sim signoff/refbuf.toml BENCH --corner C`` on this tree, at tt, ss_cold, ss_hot and
-ff_cold. "ext" is a figure from the extracted core (the core drawn by layout/ota4.tcl,
-extracted with capacitance, the bias cell as schematic); "sch" is a figure from the
-schematic core with estimated wire loads (the block benches that read device operating
-points). Tests are ``tclsh tests/run.tcl``. "model" marks a figure of the model bench (the
+below, with the run or test that answers it and its result now. The figures of the signed-off
+rows are in the results table of README.md, written by ``make results`` from the last
+``signoff run``, and a line here names the row rather than repeating its figure. Other runs are
+``signoff sim signoff/refbuf.toml BENCH --corner C`` on this tree. "ext" is a figure from the
+extracted core (the core drawn by layout/ota4.tcl, extracted with capacitance, the bias cell
+as schematic); "sch" is a figure from the schematic core with estimated wire loads (the block
+benches that read device operating points). Tests are ``tclsh tests/run.tcl``. "model" marks a figure of the model bench (the
 H(s) fitted to the extracted core at that corner, and the model simulated in Icarus).
 
 .. list-table::
@@ -23,21 +24,19 @@ H(s) fitted to the extracted core at that corner, and the model simulated in Ica
      - A 10 mV edge into 12 nF needs 0.45 to 0.9 mA; Mf alone slews.
      - settle at both loads, both levels, both edges (ext); floor prints the output devices'
        peak and floor currents during the same edges (sch, rows ab_floor, ab_floor_n)
-     - settle met: worst 3.06 us (ss_hot, 12 nF, 1.1 V). MN sinks up to 0.85 mA; Mf keeps at
-       least 81 uA. MN's floor on the rising edge is under 0.1 uA at every corner: missed,
-       listed with its attempts.
+     - settle and ab_floor met. MN sinks up to 0.85 mA (floor, sch). MN's floor on the rising
+       edge (ab_floor_n) is missed at every corner and listed with its attempts.
    * - R2
      - f_o = 2 x GBW with f_z1 = 3 x GBW gives Q = 1.5 and about 44 deg.
      - loop at 12 nF (ext); design notes, items 8, 12 and 17
-     - pm_12n met: 50.0 deg (ff_cold) to 63.4 deg (ss_cold). Model bench at 12 nF: f_o 1.89
-       to 2.80 MHz and Q 0.59 to 0.75, so f_o is 2.4 to 3.0 times the GBW, short of the
-       plan's 4; the margin holds because Q stays under 0.75.
+     - pm_12n met. With the model bench's f_o and Q at 12 nF (hs_fo, hs_q), f_o was 2.4 to
+       3.0 times the GBW at the first four corners (model), short of the plan's 4. The margin
+       holds because Q stays low.
    * - R3
      - The local Miller loop is hidden inside T at inn.
      - loopl, opened between out and Cm's top plate with inn AC-grounded, at 400 pF and 12 nF
        (ext, rows loc_gm, loc_pm); cl_peak from loop (ext)
-     - loc_gm at 400 pF 7.4 dB (ss_cold) to 12.4 dB (ff_cold); loc_pm 46.0 to 52.4 deg;
-       cl_peak at most 1.61 dB (ff_cold, 12 nF).
+     - loc_gm, loc_pm and cl_peak met.
    * - R4
      - v(out)/v(inn) has 180 deg at DC.
      - tests/test_loop.tcl: known H(s) in both signs, a conditionally stable loop, a 120 dB
@@ -45,7 +44,8 @@ H(s) fitted to the extracted core at that corner, and the model simulated in Ica
      - passing
    * - R5
      - The worst corners for gain, w_o and GBW were missing.
-     - every row at tt, ss_cold, ss_hot and ff_cold; the crossings with ``make crossings``
+     - every row at tt, ss_cold, ss_hot, ff_cold and ff_hot; the crossings with
+       ``make crossings``
      - run; crossings in doc/crossings.md
    * - R6
      - Default tolerances are far coarser than the 10 uV band.
@@ -57,25 +57,23 @@ H(s) fitted to the extracted core at that corner, and the model simulated in Ica
      - The trim weight moves over 0.7 to 1.1 V; a trim at 0.9 V alone misses.
      - trim (30 samples at each corner, ext); tests/test_trim.tcl (minimax against a 0.9 V
        table, the search against brute force)
-     - tests passing. offset_trim met at every corner: worst of 30 samples 0.242 mV at tt,
-       0.207 at ss_cold, 0.242 at ss_hot, 0.272 at ff_cold. The search simulates the ends,
+     - tests passing. offset_trim and offset_trim_corners met. The search simulates the ends,
        code 0 and a window round the estimate (about 30 operating points a sample, not 189).
    * - R8
      - LSB window 0.387 to 0.400 mV; sign asymmetry; carry DNL.
      - trimdac at tt (ext); row trim_step_seeds over 30 samples
-     - trim_span 12.11 mV and trim_step 0.398 mV at tt: met, inside a window of about 1 %
-       (design notes, item 18). trim_step_seeds missed: 0.430 to 0.631 mV over 30 samples,
-       listed with its cause (design notes, item 19).
+     - trim_span and trim_step met at tt, inside a window of about 1 % (design notes, item
+       18). trim_step_seeds missed, listed with its cause (design notes, item 19).
    * - R9
      - Stacked cascodes collapse at ss_cold; the iref pin sits too high.
      - bias block bench (sch, rows iref_headroom, bias_margin); iref fed through a PMOS mirror
        in every bench (benches/fixture_iref.sp)
-     - bias_margin at least 0.187 V (ss_hot); iref headroom at least 0.70 V (ss_cold). The
-       crossing ff 85 C 1.62 V leaves MP1C 0.057 V (doc/crossings.md).
+     - bias_margin and iref_headroom met. The crossing ff 85 C 1.62 V left MP1C 0.057 V
+       (doc/crossings.md).
    * - R10
      - Stage-1 margins at ss_cold with N-P skew.
      - stage1 block bench (sch, row stage1_margin); sf and fs crossings
-     - 0.151 V at ss_cold (the tail, vin 0.7 V), 0.188 V or more elsewhere; crossings in
+     - stage1_margin met, least at ss_cold (the tail, vin 0.7 V); crossings in
        doc/crossings.md
    * - R11
      - CI time.
@@ -86,46 +84,45 @@ H(s) fitted to the extracted core at that corner, and the model simulated in Ica
      - The f_o and w3 budgets contradict each other: the local loop's crossing moves about
        30 times over the load range.
      - loopl at both loads (ext)
-     - Revision 2 closed it: the local loop crosses near 1.4 MHz at 12 nF and 17 to 21 MHz at
-       400 pF, with the margins of R3.
+     - Revision 2 closed it: at tt the local loop crosses at 1.87 MHz at 12 nF and 21.3 MHz
+       at 400 pF (loopl, vin 0.9 V, ext), with the margins of R3.
    * - Case 2
      - A model far too slow can pass a one-sided 15 % row.
      - tests/test_model.tcl: a model 20 % low and one 20 % high each give gbw_err_pct = 20
-     - passing; gbw_err_pct is a magnitude. On the design it reads 0.28 to 0.31 % (model).
+     - passing; gbw_err_pct is a magnitude. On the design it is row model_gbw.
    * - V1
      - gbw_12n 0.40 to 0.49 MHz: o3 integrated in band and the active zero's lead was short.
      - loop and loopl (ext)
-     - gbw_12n 0.69 MHz (ss_hot) to 1.16 MHz (ff_cold); pm_12n, gm_400p, loc_gm and loc_pm
-       met at every corner.
+     - gbw_12n, pm_12n, gm_400p, loc_gm and loc_pm met at every corner.
    * - V2
      - The local loop kept 3 dB and 8 deg at ss_cold and could ring on a large step.
      - loopl (ext); bigstep (0.7 to 1.1 V and back) and powerup and powerfast at both loads
-       (ext, 2 ns ceiling)
-     - loc_gm at least 7.4 dB, loc_pm at least 46 deg. Ripple at rest at most 0.021 uV
-       (bigstep), 5e-5 uV (powerup) and 0.004 uV (powerfast).
+       (ext, step ceiling 2 ns at 400 pF and 10 ns at 12 nF)
+     - loc_gm and loc_pm met. The ripple at rest (big_ripple, start_ripple, fast_ripple) is
+       met.
    * - V3
      - gma's current was the remainder of the o3 balance: a 2x spread and 1.7 mV of offset.
      - chain block bench (sch, row idle_spread); startup (ext)
-     - gma 6.4 to 8.7 uA over the corners (7.3 uA at tt); idle output current 83 to 111 uA;
-       startup at most 0.47 mV (ss_cold).
+     - gma 6.4 to 8.7 uA at the first four corners, 7.3 uA at tt (chain, sch). idle_spread
+       and startup met.
    * - V4
      - The offset bench read an operating point, which can hide a second stable state.
      - offset: transient after a 2 us supply ramp, read at rest, 30 samples at every corner
        (ext)
-     - offset_raw met: -3.65 to +2.33 mV over the four corners (30 samples each); no sample
-       rests at a rail.
+     - offset_raw and offset_raw_corners met (30 samples each); no sample rests at a rail.
    * - V5
      - Supply rejection at 100 kHz, 400 pF was 13 to 16 dB.
      - psrr (ext, stretch row)
-     - 16.6 dB (ss_hot) to 21.3 dB (ff_cold); the 40 dB stretch is not met and is printed.
+     - psrr: the 40 dB stretch is not met, and is printed.
    * - V6
      - Bias cascode 0.042 V and stage-1 tail 0.127 V at ss_cold.
      - bias and stage1 block benches (sch); crossings
-     - as R9 and R10: met at the four corners.
+     - as R9 and R10.
    * - V7
      - Two document folders and two review tables; figures that disagreed.
      - reading
-     - one folder (doc/) and this one table; each figure is stated here once.
+     - one folder (doc/) and this one review table. The figures of the signed-off rows are
+       written once, into the README's results table, by ``make results`` (X11).
    * - V8
      - The iref mirror was typed into four decks; trim.sch was 2,100 lines.
      - reading; trimdac unchanged
@@ -143,9 +140,9 @@ H(s) fitted to the extracted core at that corner, and the model simulated in Ica
      - offset_trim holds at every corner; the LSB scales with absolute temperature.
      - trim with 30 samples at every corner (row offset_trim_corners); trimdac at ss_cold and
        ss_hot (row trim_span_corners, printed)
-     - offset_trim met at every corner (R7). The span is 10.47 mV at ss_cold and 13.40 mV at
-       ss_hot (printed), so a part trimmed at 27 C and run at -40 C has 13 % less reach;
-       the trim is found at 27 C, where the row bounds it.
+     - offset_trim met at every corner (R7). The span at ss_cold and ss_hot is the printed
+       row trim_span_corners. It is least when cold, so a part trimmed at 27 C and run at
+       -40 C has less reach. The trim is found at 27 C, where the row bounds it.
    * - W3
      - The settle text spoke of "the later edge"; the row needs both.
      - settle prints ts_step_us and ts_return_us and reports the larger
@@ -154,10 +151,11 @@ H(s) fitted to the extracted core at that corner, and the model simulated in Ica
    * - W4
      - With the o3 pole just above f_o, Eq. 3.5 with w_o Q = 1/(Rz Cz) predicts ringing.
      - the model bench at every corner; tests/test_model.tcl (a known H(s) recovered)
-     - The model carries the o3 pole as its own term (1.8 to 7.4 MHz at 12 nF) and fits Q
-       freely (0.59 to 0.75); it does not ring. f_z1 is printed from Rz and Cz (hs_fz1, 17 to
-       30 MHz) and from the fit (fz1_fit_khz, 1.6 to 5.0 MHz): the fitted zero is not the
-       Rz Cz zero, which lies above the fitted band. gbw_err_pct 0.28 to 0.31 %.
+     - The model carries the o3 pole as its own term (1.8 to 7.4 MHz at 12 nF, model bench,
+       first four corners) and fits Q freely (hs_q); it does not ring. f_z1 is printed from
+       Rz and Cz (hs_fz1) and from the fit (fz1_fit_khz, 1.6 to 5.0 MHz, model bench, first
+       four corners): the fitted zero is not the Rz Cz zero, which lies above the fitted
+       band. model_gbw met.
 
 CI times
 --------
