@@ -16,6 +16,7 @@ the leaves with the sizes named in the entry).
    then 0.28 V (RN, L=27) and 0.3 V (RP, L=65) after the bias bench read 0.014 V at MPB2,
    whose narrow cascode sat at a higher density than the reference's (now MPB2C W=21 at the
    reference's density). The bias bench reads 0.167 V at tt; ss_cold is still short (item 11).
+   Closed by item 15, whose mirror and cascode sizes meet bias_margin at ss_cold as well.
 3. **The loop latched at the first operating point.** out and o1 went to vdd: the current
    balance at o3 (stage-3 mirror pull against the cascoded PMOS source less the class-AB
    floating current) could not be met by any current of gma. Fix: the o3 source (M3D/M3DC)
@@ -40,7 +41,7 @@ the leaves with the sizes named in the entry).
    (Delta v ~ 2 n UT atanh(Delta I / 2I)) steepens with imbalance. Fix: ibt scaled to 0.85 uA
    and the PMOS reference made of 47 units against 46 on the NMOS side (the source side
    gave 1.5 % larger steps); at tt span 12.12 mV, largest step 0.398 mV (trimdac bench).
-8. **Gain-bandwidth at 12 nF below 0.6 MHz (open).** gbw_12n reads 0.475 MHz at tt, 0.396
+8. **Gain-bandwidth at 12 nF below 0.6 MHz (closed).** gbw_12n reads 0.475 MHz at tt, 0.396
    at ss_hot and 0.494 at ss_cold (0.629 at ff_cold), with pm_12n at 49.0 deg at tt. Cause:
    the local Miller loop's crossing at 12 nF (about 0.5 MHz) lies near the outer loop's, so
    the outer loop's unity-gain frequency falls below gm1/(2 pi Cm) = 0.78 MHz. The local
@@ -56,6 +57,7 @@ the leaves with the sizes named in the entry).
    The parasitic poles that bound the local loop at 400 pF (measured stage by stage at
    25 MHz: the floating class-AB coupling to MN's gate about -24 deg, the output node about
    -20 deg, the top of the active zero's lead) have to move up before both rows can hold.
+   Closed by items 12 and 17: revision 2 and Cm at 8.9 pF meet gbw_12n and pm_12n together.
 9. **Mismatch samples latched (fixed).** 6 of 30 samples at tt and 7 of 30 at ff_cold
    ended with out at the rail; a power-up transient of such a sample ended there too, so it
    was a second stable state, not an operating-point artefact. Cause: the o3 current balance
@@ -75,14 +77,16 @@ the leaves with the sizes named in the entry).
    crossover near 40 kHz, far below the loop's, and the AC figures moved by under 0.5 dB
    and 0.5 deg. Now (offset bench, 30 samples): none latch at any of the four corners;
    offset before trim within -4.8 to +3.6 mV.
-10. **Systematic offset at the slow, cold corner (open).** startup reads 1.71 mV at ss_cold:
+10. **Systematic offset at the slow, cold corner (closed).** startup reads 1.71 mV at ss_cold:
    the buffer starts, but the o3 balance moves with the corner, o1 leaves d1, and the offset
    at code 0 is 1.7 mV there (the powerup bench runs at code 0). The balance subtracts
    currents of different device types (the keep-alive path against the o3 source and the
    floating current); listed.
-11. **Bias and tail margins at ss_cold.** bias_margin 0.042 V and stage1_margin 0.127 V at
-   ss_cold (vin 0.7 V, the tail). The first fix (cascode offsets 0.28 and 0.3 V, MPB2C at the
+   Closed by item 12: the 1.71 mV was the first cut's limit cycle, gone in revision 2.
+11. **Bias and tail margins at ss_cold (closed).** bias_margin 0.042 V and stage1_margin
+   0.127 V at ss_cold (vin 0.7 V, the tail). The first fix (cascode offsets 0.28 and 0.3 V, MPB2C at the
    reference's density) holds at tt (0.167 V) but not at ss_cold; listed.
+   Closed by item 15, which meets bias_margin and stage1_margin at ss_cold.
 
 ## Revision 2
 
