@@ -83,8 +83,8 @@ the leaves with the sizes named in the entry).
    currents of different device types (the keep-alive path against the o3 source and the
    floating current); listed.
    Closed by item 12: the 1.71 mV was the first cut's limit cycle, gone in revision 2.
-11. **Bias and tail margins at ss_cold (closed).** bias_margin 0.042 V and stage1_margin
-   0.127 V at ss_cold (vin 0.7 V, the tail). The first fix (cascode offsets 0.28 and 0.3 V, MPB2C at the
+11. **Bias and tail margins at ss_cold.** bias_margin 0.042 V and stage1_margin 0.127 V at
+   ss_cold (vin 0.7 V, the tail). The first fix (cascode offsets 0.28 and 0.3 V, MPB2C at the
    reference's density) holds at tt (0.167 V) but not at ss_cold; listed.
    Closed by item 15, which meets bias_margin and stage1_margin at ss_cold.
 
