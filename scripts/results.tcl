@@ -253,7 +253,11 @@ set runs [lmap folder [lrange $argv 1 end] { load_run $folder }]
 set root [file dirname [file dirname [file normalize [info script]]]]
 if {[catch {exec git -C $root rev-parse --short HEAD} commit]} { fail "can't name the commit: $commit" }
 if {[catch {exec git -C $root status --porcelain --untracked-files=no} changes]} { fail "git status: $changes" }
-if {$changes ne ""} { append commit " with local changes" }
+
+# A table written before leaves the README changed, which is no change to the run.
+set own [string range [file normalize $readme] [string length $root/] end]
+set changes [lsearch -all -inline -not -exact [lmap line [split $changes \n] { string range $line 3 end }] $own]
+if {[llength $changes]} { append commit " with local changes" }
 
 set lines [split [slurp $readme] \n]
 set first [lsearch -exact -all $lines $begin]
