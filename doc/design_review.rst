@@ -68,8 +68,8 @@ H(s) fitted to the extracted core at that corner, and the model simulated in Ica
      - Stacked cascodes collapse at ss_cold; the iref pin sits too high.
      - bias block bench (sch, rows iref_headroom, bias_margin); iref fed through a PMOS mirror
        in every bench (benches/fixture_iref.sp)
-     - bias_margin and iref_headroom met. The crossing ff 85 C 1.62 V left MP1C 0.057 V
-       (doc/crossings.md).
+     - iref_headroom met. bias_margin is missed at ff_hot, where MP1C keeps 0.057 V (bias,
+       sch, ff_hot), as at the crossing of the same conditions (doc/crossings.md).
    * - R10
      - Stage-1 margins at ss_cold with N-P skew.
      - stage1 block bench (sch, row stage1_margin); sf and fs crossings
@@ -117,7 +117,7 @@ H(s) fitted to the extracted core at that corner, and the model simulated in Ica
    * - V6
      - Bias cascode 0.042 V and stage-1 tail 0.127 V at ss_cold.
      - bias and stage1 block benches (sch); crossings
-     - as R9 and R10.
+     - as R9 and R10: met at ss_cold.
    * - V7
      - Two document folders and two review tables; figures that disagreed.
      - reading
