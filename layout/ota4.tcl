@@ -495,9 +495,9 @@ proc row_device {cell name x y0 side phase} {
     return [expr {$xg + 0.9}]
 }
 
-# A MIM capacitor beside the N row: the bottom plate down to the vss strap, the top plate out
-# on m4 to a riser at xt, either over its top edge or, with xt on its left, beside it. The
-# riser keeps the 1.34 um from the plate that the kit asks of unrelated m3.
+# A MIM capacitor beside the N row: the bottom plate down to the vss strap, the top plate on
+# m4 to a riser at xt, either over its top edge or, with xt on its left, beside it. The riser
+# keeps the 1.34 um from the plate that the kit asks of unrelated m3.
 proc row_mim {cell name xt side} {
     lassign [size $cell $name nodes] top_net
     set w [size $cell $name w]

@@ -61,8 +61,8 @@ reference gates.
 | ib1 | 1.07 | 0.99 | | |
 
 The trim's N array has 11 rows and its P array 7, each row of 14 unit positions with a dummy
-at both ends. The three bit rows lie in the middle of each array: bit 4's sixteen units are
-6, 4 and 6 over these rows, and bits 1 to 4 are each mirror-symmetric in x and y. The unit
+at both ends. The three bit rows lie in the middle of each array. Bit 4's sixteen units are
+spread 6, 4 and 6 over these rows, and bits 1 to 4 are each mirror-symmetric in x and y. The unit
 counts of every plan are checked against the netlist before anything is drawn.
 
 The script checks the centroids of the pair, the load, the tail mirror and trim bits 1 to 4
@@ -101,9 +101,9 @@ drains and its band and well under 0.1 ohm for Mf.
 ## The extracted core in the loop
 
 The loop benches of `signoff/refbuf.toml` run on this extracted core in place of the
-schematic. The table gives the worst value of each row at 12 nF from `signoff sim
-signoff/refbuf.toml loop` (and `loopl`), once with `--schematic` and once on the extracted
-core, at the corner named.
+schematic. The table gives the worst value of each row over its loads and levels from
+`signoff sim signoff/refbuf.toml loop` (and `loopl`), once with `--schematic` and once on
+the extracted core, at the corner named.
 
 | row | corner | schematic | extracted | limit |
 |---|---|---|---|---|
