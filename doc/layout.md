@@ -101,22 +101,27 @@ drains and its band and well under 0.1 ohm for Mf.
 ## The extracted core in the loop
 
 The loop benches of `signoff/refbuf.toml` run on this extracted core in place of the
-schematic. The table gives the worst value of each row over its loads and levels from
-`signoff sim signoff/refbuf.toml loop` (and `loopl`), once with `--schematic` and once on
-the extracted core, at the corner named.
+schematic. The table gives the worst value of each row over its loads and levels at each
+corner, from `signoff sim signoff/refbuf.toml loop` and `loopl`, once with `--schematic` and
+once on the extracted core (capacitance only).
 
-| row | corner | schematic | extracted | limit |
-|---|---|---|---|---|
-| gm_range (dB) | ff_hot | 15.02 | 11.50 | at least 10 |
-| pm_12n (deg) | ff_hot | 54.70 | 51.52 | at least 45 |
-| gm_range (dB) | tt | 15.14 | 11.63 | at least 10 |
-| pm_12n (deg) | tt | 62.41 | 59.89 | at least 45 |
-| loc_gm (dB) | ss_cold | 8.74 | 6.44 | at least 6 |
-| loc_pm (deg) | ss_cold | 50.80 | 49.53 | at least 30 |
+| corner | gm_range, sch (dB) | gm_range, ext (dB) | pm_12n, sch (deg) | pm_12n, ext (deg) | loc_gm, sch (dB) | loc_gm, ext (dB) | loc_pm, sch (deg) | loc_pm, ext (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15.14 | 11.63 | 62.4 | 59.9 | 12.06 | 9.93 | 45.7 | 46.8 |
+| ss_cold | 16.39 | 12.97 | 68.7 | 67.5 | 8.74 | 6.44 | 50.8 | 49.5 |
+| ss_hot | 17.13 | 13.59 | 63.6 | 62.3 | 11.19 | 8.98 | 49.3 | 49.7 |
+| ff_cold | 13.70 | 10.20 | 62.2 | 58.4 | 12.42 | 10.33 | 42.4 | 43.7 |
+| ff_hot | 15.02 | 11.50 | 54.7 | 51.5 | 15.53 | 13.62 | 41.5 | 43.4 |
 
-Almost all of the loss in gain margin comes from one node, o3, the small gate node of MN.
-The drawing puts about 10 fF of wire and fringe capacitance on it, against roughly 8 fF for
-C3 itself. MN therefore sits next to C3 and under the end of stage 3, and o3 has the lowest
-track of the channel. Of those 10 fF, MN's own gate wiring (its short fingers are contacted
-on alternate sides) takes 2.5 fF, C3's plate fringe and tab 1.2 fF, and M3P's drain-to-gate
-fringe 2.1 fF. The rest is the channel track and the risers.
+The limits are 10 dB for gm_range, 45 deg for pm_12n, 6 dB for loc_gm and 30 deg for loc_pm.
+The drawing costs about 3.5 dB of gain margin at 12 nF and 2 dB of the local loop's gain
+margin at every corner, which leaves gm_range at ff_cold and loc_gm at ss_cold close to their
+limits.
+
+Almost all of that loss comes from one node, o3, the small gate node of MN. The drawing puts
+about 10 fF of wire and fringe capacitance on it, against roughly 8 fF for C3 itself. With
+only o3's extracted capacitors left out, the extracted core gives 15.1 dB at ff_hot, the
+schematic's figure. MN therefore sits next to C3 under the end of stage 3, and o3 has the
+lowest track of the channel. Of those 10 fF, MN's own gate wiring (its short fingers are
+contacted on alternate sides) takes 2.5 fF, C3's plate fringe and tab 1.2 fF, and M3P's
+drain-to-gate fringe 2.1 fF. The rest is the channel track and the risers.
