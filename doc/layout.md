@@ -119,9 +119,9 @@ margin at every corner, which leaves gm_range at ff_cold and loc_gm at ss_cold c
 limits.
 
 Almost all of that loss comes from one node, o3, the small gate node of MN. The drawing puts
-about 10 fF of wire and fringe capacitance on it, against roughly 8 fF for C3 itself. With
-only o3's extracted capacitors left out, the extracted core gives 15.1 dB at ff_hot, the
-schematic's figure. MN therefore sits next to C3 under the end of stage 3, and o3 has the
+about 10 fF of wire and fringe capacitance on it, against roughly 8 fF for C3 itself. A loop
+run at ff_hot on the extracted netlist with only o3's capacitors deleted by hand gives
+15.1 dB, the schematic's figure. MN therefore sits next to C3 under the end of stage 3, and o3 has the
 lowest track of the channel. Of those 10 fF, MN's own gate wiring (its short fingers are
 contacted on alternate sides) takes 2.5 fF, C3's plate fringe and tab 1.2 fF, and M3P's
 drain-to-gate fringe 2.1 fF. The rest is the channel track and the risers.
