@@ -1,4 +1,4 @@
-* loopl: the local Miller loop (Cm around stages 2 to 4), opened at Cm's top plate
+* loopl: the local Miller loop (Cm around stages 2 to 4), opened at Cm's out plate
 .include benches/fixture.sp
 vsig sig 0 {vin}
 rsig sig inp 1k

@@ -34,7 +34,7 @@ H(s) fitted to the extracted core at that corner, and the model simulated in Ica
        holds because Q stays low.
    * - R3
      - The local Miller loop is hidden inside T at inn.
-     - loopl, opened between out and Cm's top plate with inn AC-grounded, at 400 pF and 12 nF
+     - loopl, opened between out and Cm's out plate with inn AC-grounded, at 400 pF and 12 nF
        (ext, rows loc_gm, loc_pm); cl_peak from loop (ext)
      - loc_gm, loc_pm and cl_peak met.
    * - R4

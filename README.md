@@ -114,7 +114,7 @@ LVS, extraction, its own loop bench and a planted layout fault) and `signoff/ref
     make sim      # one bench at one corner (B=bench C=corner; default settle at tt)
     make test     # the whole check: netlists, layout, script tests, signoff run, pending list
 
-`make layout` draws the core and writes `doc/ota4_layout.png`; `make model-test` runs the
+`make layout` draws the core and writes `doc/ota4_layout.png` and `doc/ota4_stage1.png`; `make model-test` runs the
 model's self-checking Icarus bench; `make records` writes the model's settling time against
 load (`doc/settle_load.md`); `make datasheet` draws the curves of `doc/datasheet.md` from fresh
 runs at tt; `make drift` writes the trimmed offset of 30 samples at -40 and 85 C

@@ -146,9 +146,9 @@ ends the same samples reach 0.516 mV (-40 C) and 0.488 mV (85 C), as [offset_dri
 
 ![Core layout](ota4_layout.png)
 
-The core as drawn by layout/ota4.tcl (`make layout`). Cm's six MIM units sit on the left
-and stages 2 to 4 with Rz, Cz and C3 on the right. The input pair and its load are
-common-centroid with dummies inside a guard ring, and the trim units form one regular array.
+The core as drawn by layout/ota4.tcl (`make layout`): from left to right the trim array,
+stage 1, stages 2 and 3, stage 4 with the pins, and Cm's six MIM units. The floorplan, the
+matching and the strap table are in [layout.md](layout.md).
 
 ## Known limits
 

@@ -67,7 +67,7 @@ costs the outer gain margin at 12 nF (design notes, item 14).
 
 Both loops are benches. loop breaks the outer loop at inn (T = -v(out)/v(inn), sweep from
 1 mHz, since the DC gain of row adc puts the dominant pole below 1 Hz). loopl opens the local
-loop between out and Cm's top plate with inn AC-grounded. Cm sits inside the drawn core, so
+loop between out and Cm's out plate with inn AC-grounded. Cm sits inside the drawn core, so
 the bench moves Cm's units onto a new port of a copy of the netlist (scripts/loopl.tcl) and
 injects there in series. Small-signal margins do not show a limit cycle, so every loop is
 also shown in transient: a step across the output range both ways (bigstep), a 10 us supply ramp
@@ -94,10 +94,10 @@ search (scripts/trim.tcl) picks the code that minimises the worst offset over 0.
 ## Layout
 
 The core is drawn by layout/ota4.tcl with Magic's own sky130 device generators and explicit
-wires (doc/ota4_layout.png). Cm's six MIM units sit on the left. The input pair and its load
-are common-centroid with dummies, inside a guard ring. The trim units form one regular
-array, and stages 2 to 4 with Rz, Cz and C3 sit on the right with guard rings round the
-output devices. Every port is labelled on metal in the top cell. The buffer's benches run on
+wires (doc/ota4_layout.png, doc/layout.md). From left to right it places the trim array,
+stage 1, stages 2 and 3 with Rz, Cz and C3, stage 4 with the pins, and Cm's six MIM units,
+whose top plates are o1 over out's m3 sheet. The input pair and its load are common-centroid
+with dummies and tap strips, inside a guard ring, and the output devices have double rings. Every port is labelled on metal in the top cell. The buffer's benches run on
 the extracted core, and the block benches that read device operating points run on a
 schematic copy of it (build/netlist/refbuf_sch.spice), because extraction renumbers the
 devices.
