@@ -24,16 +24,13 @@ RP  res_high_po W=0.35 L=13 (~14 kOhm at tt, 27 C):
 PMOS cascode gates 0.06 V below pb} 470 20 0 0 0.25 0.25 {}
 T {MP1, MPB1  pfet_01v8_lvt W=5 L=5 nf=5, MPBT W=1.1 L=5:
 mirror, 1 um fingers, ibt = 0.22 ib1
-for a 0.39 mV trim LSB
-long and dense, so Vsg - Vdsat exceeds the cascode's
-Vsg and RP can stay small
-MP1C, MPB1C  W=40 L=0.35 nf=5, MPBTC W=8.8 L=0.35:
-cascodes, 8 um fingers, low Vsg and Vdsat, which keep
-pa high enough for MN2C and MN2 at ss_cold and sf_cold
-
-MP1C keeps only 0.06 V of margin at ff, 85 C, 1.62 V
-(a crossing): the lvt |Vt| falls to 0.25 V there, so its
-Vsg, the most its Vds can reach, is 0.19 V} 1100 -560 0 0 0.25 0.25 {}
+MP1 is a plain diode into RP: a cascode under it would
+take part of Vsg1 (Vsd1 + Vsd1c = Vsg1), and at
+ff, 85 C, 1.62 V the lvt |Vt| of about 0.3 V cannot give
+both devices 0.15 V of margin
+MPB1C W=40 L=0.35 nf=5, MPBTC W=8.8 L=0.35:
+output cascodes, 8 um fingers, low Vsg and Vdsat, which
+keep pa high enough for MN2C and MN2 at ss_cold} 1100 -560 0 0 0.25 0.25 {}
 T {estimated wire load} 1560 -110 0 0 0.2 0.2 {}
 T {estimated wire load} 1560 50 0 0 0.2 0.2 {}
 T {estimated wire load} 1560 210 0 0 0.2 0.2 {}
@@ -51,16 +48,12 @@ N -20 -100 -40 -100 {lab=nb}
 N 20 -100 120 -100 {lab=vss}
 N 120 -100 120 -50 {lab=vss}
 N 120 -50 20 -50 {lab=vss}
-N 320 -470 320 -450 {lab=p1}
+N 320 -470 320 -350 {lab=pb}
 N 320 -530 320 -550 {lab=vdd}
 N 280 -500 260 -500 {lab=pb}
 N 320 -500 420 -500 {lab=vdd}
 N 420 -500 420 -550 {lab=vdd}
 N 420 -550 320 -550 {lab=vdd}
-N 320 -370 320 -350 {lab=pb}
-N 320 -430 320 -450 {lab=p1}
-N 280 -400 260 -400 {lab=pa}
-N 320 -400 420 -400 {lab=vdd}
 N 320 -330 320 -350 {lab=pb}
 N 320 -270 320 -250 {lab=pa}
 N 300 -300 280 -300 {lab=vss}
@@ -176,22 +169,6 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 260 -500 0 0 {name=l9 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 320 -550 0 1 {name=l10 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=MP1C
-L=0.35
-W=40
-nf=5
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 -400 0 1 {name=l11 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 260 -400 0 0 {name=l12 sig_type=std_logic lab=pa}
 C {sky130_fd_pr/res_high_po.sym} 320 -300 2 1 {name=RP
 W=0.35
 L=13
@@ -231,7 +208,6 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 260 -100 0 0 {name=l16 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 320 -50 0 1 {name=l17 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 -450 0 1 {name=l18 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 320 -350 0 0 {name=l19 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 320 -250 0 0 {name=l20 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 320 -150 0 1 {name=l21 sig_type=std_logic lab=n2}

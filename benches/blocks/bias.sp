@@ -31,7 +31,7 @@ foreach d xmn1c xmn2c xmn3c
   let worst = mg
  end
 end
-foreach d xmp1 xmp1c xmpb1 xmpb1c xmpbt xmpbtc
+foreach d xmp1 xmpb1 xmpb1c xmpbt xmpbtc
  set pv = "@m.xdut.xb.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]"
  set ps = "@m.xdut.xb.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
  let mg = -1
