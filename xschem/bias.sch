@@ -6,7 +6,7 @@ S {}
 E {}
 T {bias: cascoded NMOS and PMOS mirrors from iref (10 uA)} -560 -790 0 0 0.4 0.4 {}
 T {sources ib1 and ibt and sinks ibr. RN and RP set the cascode gates off the mirror gates
-ratios by finger count: ib1 = 4/9, ibr = 2/9, ibt = 4/45 of iref; at tt, 27 C the outputs measure ib1 4.49, ibr 2.25 and ibt 0.90 uA} -560 -720 0 0 0.25 0.25 {}
+ratios by finger count: ib1 = 4/9, ibr = 2/9 of iref, ibt = 0.22 ib1; at tt, 27 C the outputs measure ib1 4.46, ibr 2.24 and ibt 0.97 uA} -560 -720 0 0 0.25 0.25 {}
 T {RN  res_high_po W=0.35 L=21 (~22 kOhm at tt, 27 C):
 NMOS cascode gates 0.22 V above nb. A larger RN gives
 margin to MN1..MN3 and takes it from MN2C, whose drain

@@ -56,7 +56,7 @@ L=0.5 so gds << gmz (about 1:100), the lead
 of the block reaches its top} -300 140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 180 80 0 0 {name=RZ
 W=0.35
-L=70
+L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -71,11 +71,13 @@ MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 300 50 0 0 {name=l12 sig_type=std_logic lab=zg}
 C {devices/lab_pin.sym} 300 110 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {RZ  res_high_po W=0.35 L=70 (~70 kOhm)
+T {RZ  res_high_po W=0.35 L=50 (~50 kOhm)
 CZ  7 um x 7 um MIM (~0.1 pF)
-zero 1/(2 pi RZ CZ) near 20 MHz, where the
-local loop crosses at 400 pF (not near the
-outer loop's unity gain)} 160 140 0 0 0.25 0.25 {}
+zero 1/(2 pi RZ CZ) near 28 MHz, where the
+local loop crosses at 400 pF. RZ with node z
+makes the lead's upper pole: at L=70 it sat
+close to that crossing and the drawn core kept
+only 6.4 dB of local gain margin at ss_cold} 160 140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -120 0 0 {name=MO
 L=0.5
 W=4

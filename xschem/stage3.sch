@@ -110,16 +110,16 @@ M3P pfet_01v8_lvt W=12 L=4: pull-up, 6 x the replica,
 1.5 x gma's current when o1 = d1, as M3A; long L for ro} 540 -230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 80 0 0 {name=C3
 model=cap_mim_m3_1
-W=2
-L=2
+W=1
+L=1
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 720 50 0 0 {name=l21 sig_type=std_logic lab=o3}
 C {devices/lab_pin.sym} 720 110 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {C3  2 um x 2 um MIM (~15 fF with its wiring)
-places the o3 pole (about 1.3 MOhm) near 6 MHz:
-the local loop crosses at 400 pF below the
-parasitic poles of the chain} 760 50 0 0 0.25 0.25 {}
+T {C3  1 um x 1 um MIM: with o3's drawn wiring
+(about 10 fF) it places the o3 pole near 6 MHz.
+More o3 capacitance buys local margin at 400 pF
+and costs outer gain margin at 12 nF} 760 50 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1100 -120 0 0 {name=CW1
 m=1
 value=2f}
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 1100 -90 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {estimated wire load} 1120 -130 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1100 40 0 0 {name=CW2
 m=1
-value=5f}
+value=10f}
 C {devices/lab_pin.sym} 1100 10 0 0 {name=l25 sig_type=std_logic lab=o3}
 C {devices/lab_pin.sym} 1100 70 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {estimated wire load} 1120 30 0 0 0.2 0.2 {}

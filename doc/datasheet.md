@@ -3,7 +3,7 @@
 silrefdrive is a unity-gain reference buffer for SKY130 (1.8 V devices). It copies the level at
 inp onto out, which drives a load of 400 pF to 12 nF with about 50 mOhm of series resistance,
 and one fixed compensation holds over that whole range. The core is a four-stage OTA with one
-outer Miller capacitor Cm (8.9 pF, from out to o1) and an active zero block in stage 2, after
+outer Miller capacitor Cm (9.9 pF, from out to o1) and an active zero block in stage 2, after
 S. A. Fordjour, "A Four-Stage Power and Area Efficient OTA with 30x (400pF - 12nF) Capacitive
 Load Drive Range" (M.S. thesis, Texas A&M University, 2016), Sections 3.1 to 3.5. A 6-bit
 sign-magnitude trim takes the offset under 0.4 mV at 27 C. The circuit is explained in

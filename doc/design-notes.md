@@ -203,3 +203,27 @@ the leaves with the sizes named in the entry).
    core drawn with the former script gives 50.1 deg and 11.2 dB there (loop bench,
    extracted): the drawing costs about 4 dB of gain margin at ff_hot, which the redrawn core
    has to win back.
+
+22. **The drawn core took the margin that ff_hot had left (fixed).** With the core redrawn
+   (layout/ota4.tcl), the extracted loop lost about 3.5 dB of gain margin at 12 nF against
+   the schematic at every corner (gm_range 10.2 dB at ff_cold) and the local loop kept
+   6.4 dB at ss_cold (loopl, extracted). Sensitivities on the schematic (loop at ff_cold,
+   loopl at ss_cold): 20 fF more on o3 costs 4.4 dB at 12 nF and gives 4.0 dB to the local
+   loop, 20 fF on node z costs the local loop 3.4 dB, and n3 and o2 matter little. o3 carries
+   about 10 fF of drawn wiring against C3's 8 fF, and RZ with z's capacitance put the lead's
+   upper pole near the local crossing. Fix: C3 at 1 um x 1 um, so that o3's wiring is most of
+   its capacitance; RZ at L=50 (50 kOhm), which moves the zero to 28 MHz and the upper pole
+   above the crossing; Cm at six 28.5 um units (9.9 pF), which lowers the GBW by 10 %. On the
+   extracted core the loop reads at least 11.6 dB at 12 nF (ff_cold), the local loop at least
+   9.1 dB and 38 deg at 400 pF, and gbw_12n 0.65 MHz at ss_hot (loop and loopl benches,
+   extracted, five corners).
+
+23. **The PMOS bias reference could not hold its margin at ff_hot (fixed).** MP1C, the
+   cascode under the PMOS reference diode, kept 0.054 V at ff_hot. In a reference branch
+   whose mirror gate is the cascode's drain, Vsd(MP1) + Vsd(MP1C) = Vsg(MP1), and at ff_hot
+   Vsg(MP1) is 0.725 V with a vdsat of 0.40 V, so the two margins add up to about 0.24 V.
+   Sizing only moved margin between the two (MP1C at W/8 and L=1 left MP1 at -0.13 V, MP1 at
+   four times its width left MP1C at 0.03 V), and a regular-Vt mirror lowered pa until MN2C
+   read -0.07 V at ss_cold (bias bench op, schematic). Fix: MP1C removed, MP1 a plain diode
+   into RP. The output cascodes keep their gates on pa, ib1 falls by 0.3 to 1.4 %, and the
+   bias bench reads at least 0.189 V at the five corners.

@@ -21,7 +21,7 @@ outer Miller capacitor Cm from out to o1, and an active zero block inside stage 
 | stage4 | o1 and o3 to out | inverting on both paths | idle, row idle_spread | Mf's gate at o1 = d1 |
 
 Stage 1 is an nfet_01v8_lvt pair (W=60 L=2) with a PMOS mirror load (M3, M4) and a simple
-tail. Its gm1 of about 55 uS and Cm of 8.9 pF set the gain-bandwidth near gm1 / (2 pi Cm),
+tail. Its gm1 of about 55 uS and Cm of 9.9 pF set the gain-bandwidth near gm1 / (2 pi Cm),
 about 1 MHz. What the extracted core reaches at 12 nF is row gbw_12n of the README's results
 table. The trim DAC adds a signed current at o1.
 

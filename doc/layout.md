@@ -24,7 +24,7 @@ stage 3, stage 4 with the out trunk and the supply pins, and Cm. The core measur
 | stages 2 and 3 | CZ, the N row and C3 at the bottom, the net channel, the P row above, Rz along the top |
 | MN | beside C3, in a p-tap ring inside an n-well ring tied to vdd |
 | stage 4 | Mf in an n-tap ring inside a p-tap ring, the out trunk, the vss and vdd pins |
-| Cm | six 27 um MIM units in three columns and two rows |
+| Cm | six 28.5 um MIM units in three columns and two rows |
 
 The vss strap runs along the bottom edge and the vdd strap along the top edge, both on m4,
 and every tap ring is tied to them by a via stack every 3 um. o1 crosses the core once on
@@ -33,7 +33,7 @@ Cm's bottom plates form one m3 sheet that belongs to out, so o1 sits above a shi
 own output and nothing of the trim lies under Cm. The trim's reference gates (ibt, pd) stay
 on the trim's own lanes, left of the point where o1 starts.
 
-Rz is one res_high_po stripe of W=0.35 and L=70, as in the schematic, laid along the top of
+Rz is one res_high_po stripe of W=0.35 and L=50, as in the schematic, laid along the top of
 stages 2 and 3 with a dummy poly stripe on each side. `make coupling` simulates the drawn
 device against the schematic's at tt and prints both (70609 ohm each).
 
