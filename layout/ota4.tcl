@@ -205,7 +205,7 @@ if {[catch {
     set trim [draw_trim]
     set top [dict get $trim top]
     set stage1 [draw_stage1 [expr {[dict get $trim right] + 3.0}] $top]
-    set y_o1 [expr {[lindex [dict get $stage1 gap] 0] + 2.5}]
+    set y_o1 [expr {[dict get $stage1 gap] + 2.5}]
     set stages [draw_stages [expr {[dict get $stage1 right] + 2.0}] $top $y_o1]
     set stage4 [draw_stage4 [expr {[dict get $stages right] + 2.0}] $top $y_o1 [dict get $stages mn]]
     set cm [draw_cm [expr {[dict get $stage4 right] + 2.0}] [expr {$top / 2.0}] $y_o1 [dict get $stage4 trunk]]

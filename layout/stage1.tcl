@@ -1,35 +1,12 @@
 # Stage 1: input pair, tail mirror and loads
 
-proc tap_cols {name first yt} { for {set k $first} {$k <= [dict get $::dev($name) nf]} {incr k 2} { tap_col $name $k $yt } }
-proc tap_gates {name side} { for {set i 0} {$i < [dict get $::dev($name) nf]} {incr i} { via 1 [finger_x $name $i] [gate_y $name $side] } }
-
-proc finger_points {names} {
+# Finger centres of the instances labelled A, B, R or T
+proc points {label names} {
     set points {}
-    foreach name $names {
+    foreach name [lsearch -all -inline -glob $names *_$label] {
         for {set i 0} {$i < [dict get $::dev($name) nf]} {incr i} { lappend points [finger_x $name $i] [dict get $::dev($name) y] }
     }
     return $points
-}
-
-# A row of two-finger instances from x0; "d" marks a one-finger dummy
-proc mos_row {prefix type w l x0 y labels} {
-    set names {}
-    foreach label $labels i [lsearch -all $labels *] {
-        set n [expr {$label eq "d" ? 1 : 2}]
-        mos ${prefix}_${i}_$label $type $w $l $n [expr {$x0 + [mos_width $l $n] / 2.0}] $y
-        lappend names ${prefix}_${i}_$label
-        set x0 [expr {$x0 + [mos_width $l $n] + 0.6}]
-    }
-    return $names
-}
-proc of {label names} { lsearch -all -inline -glob $names *_$label }
-
-# Dummy: drain, source and gate joined in m1 over the diffusion, then out to the ring at xr
-proc dummy_tie {name xr} {
-    dict with ::dev($name) {}
-    set top [expr {[gate_y $name top] + 0.115}]
-    rect m1 [expr {[col_x $name 0] - 0.115}] [expr {$y + $w / 2.0 - 0.4}] [expr {[col_x $name 1] + 0.115}] $top
-    hwire m1 [expr {$top - 0.15}] [col_x $name 0] $xr
 }
 
 # Stage 1: the pair rows with the tail row between them in a p-tap ring, tap strips between
@@ -59,13 +36,23 @@ proc draw_stage1 {x0 top} {
         lb M3 $load_fw $y_load2 {d B A A B d} {A {0.6 top} B {-0.6 top}} {d1 top d1 0.6 o1 -0.6 vdd 0}]
     set x2 $x0
     foreach {prefix device fw y plan wiring tracks} $rows {
-        set row($prefix) [mos_row $prefix [size stage1 $device model] $fw [size stage1 $device l] [expr {$x0 + 1.0}] $y $plan]
-        dict with ::dev([lindex $row($prefix) end]) {}
-        set x2 [expr {max($x2, $x + [mos_width $l $nf] / 2.0 + 1.0)}]
+        set type [size stage1 $device model]
+        set l [size stage1 $device l]
+        set x [expr {$x0 + 1.0}]
+        foreach label $plan i [lsearch -all $plan *] {
+            set nf [expr {$label eq "d" ? 1 : 2}]
+            set width [mos_width $l $nf]
+            mos ${prefix}_${i}_$label $type $fw $l $nf [expr {$x + $width / 2.0}] $y
+            lappend row($prefix) ${prefix}_${i}_$label
+            set x [expr {$x + $width + 0.6}]
+        }
+        set x2 [expr {max($x2, $x + 0.4)}]
     }
-    centroid "stage 1 pair" [dict create M1 [finger_points [of A [concat $row(pa) $row(pb)]]] M2 [finger_points [of B [concat $row(pa) $row(pb)]]]]
-    centroid "stage 1 load" [dict create M3 [finger_points [of A [concat $row(la) $row(lb)]]] M4 [finger_points [of B [concat $row(la) $row(lb)]]]]
-    centroid "stage 1 tail mirror" [dict create M5 [finger_points [of T $row(tl)]] M6 [finger_points [of R $row(tl)]]]
+    set pair [concat $row(pa) $row(pb)]
+    set load [concat $row(la) $row(lb)]
+    centroid "stage 1 pair" [dict create M1 [points A $pair] M2 [points B $pair]]
+    centroid "stage 1 load" [dict create M3 [points A $load] M4 [points B $load]]
+    centroid "stage 1 tail mirror" [dict create M5 [points T $row(tl)] M6 [points R $row(tl)]]
 
     # rings, tap strips and spines
     set pring_top [expr {$y_pair2 + $pair_fw / 2.0 + 1.3}]
@@ -90,12 +77,16 @@ proc draw_stage1 {x0 top} {
         foreach name $row($prefix) {
             if {[string match *_d $name]} { continue }
             lassign [dict get $wiring [string index $name end]] drain sides
-            tap_cols $name 0 [expr {$y + $drain}]
-            tap_cols $name 1 $y
-            foreach side $sides { tap_gates $name $side }
+            foreach k {0 1 2} { tap_col $name $k [expr {$k == 1 ? $y : $y + $drain}] }
+            foreach side $sides { foreach i {0 1} { via 1 [finger_x $name $i] [gate_y $name $side] } }
         }
-        dummy_tie [lindex $row($prefix) 0] $x0
-        dummy_tie [lindex $row($prefix) end] $x2
+
+        # dummies: drain, source and gate joined in m1, then out to the ring
+        foreach name [list [lindex $row($prefix) 0] [lindex $row($prefix) end]] xr [list $x0 $x2] {
+            set yg [expr {[gate_y $name top] + 0.115}]
+            rect m1 [expr {[col_x $name 0] - 0.115}] [expr {$y + $fw / 2.0 - 0.4}] [expr {[col_x $name 1] + 0.115}] $yg
+            hwire m1 [expr {$yg - 0.15}] [col_x $name 0] $xr
+        }
         foreach {net at} $tracks {
             set yt [expr {[string is double $at] ? $y + $at : [gate_y [lindex $row($prefix) 1] $at]}]
             if {$net in {vss vdd}} {
@@ -117,5 +108,5 @@ proc draw_stage1 {x0 top} {
     name d1 m3 $spine(d1) [expr {[lindex [lsort -real $reach(d1)] end] - 0.5}]
     tie $x0 $x2 0
     tie $x0 $x2 $top
-    return [dict create right [expr {$x - 0.2}] o1 $spine(o1) gap [list $pring_top $nring_bottom]]
+    return [dict create right [expr {$x - 0.2}] o1 $spine(o1) gap $pring_top]
 }
