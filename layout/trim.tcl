@@ -1,27 +1,13 @@
 # Trim arrays and switches
 
-proc count {pattern} {
-    set total 0
-    dict for {name params} $::netlist(trim) { if {[string match $pattern $name]} { incr total [dict get $params m] } }
-    return $total
-}
-
-# Trim unit plans, bottom row first, two units an instance. N array: D is the diode on ibt,
-# N the mirror into pd, 0-4 the units of dn0-dn4; P array: P is the diode on pd, 0-4 the
-# units of dp0-dp4. x is a dummy, and every row has one at each end.
-set trim_bits {{x 4 3 4 2 4 3 3 4 2 4 3 4 x} {x x 4 x 1 4 0 x 4 1 x 4 x x} {x 4 3 4 2 4 3 3 4 2 4 3 4 x}}
-set trim_dn {{x D N D N D N N D N D N D x} {x N D N D N D D N D N D N x} {x D N D N D N N D N D N D x}}
-set trim_n_rows [list {x x D N D N D N D N D N x x} {*}$trim_dn {*}$trim_bits {*}$trim_dn {x x N D N D N D N D N D x x}]
-set trim_p [lrepeat 2 {x P P P P P P P P P P P P x}]
-set trim_p_rows [list {*}$trim_p {*}$trim_bits [lindex $trim_p 0] {x P P P P P P x P P P P P x}]
-
 # One array of long-L units in a tap ring, with tap strips before the rows listed in strips.
 # Drains go down to up to three m2 tracks under each row, sources to a track on the row
 # centre, gates to an m2 bar over the top contacts; all end on the m3 lanes on the right.
-proc unit_array {prefix type rows names strips y0 lanes} {
+proc unit_array {prefix unit rows names strips y0 lanes} {
     upvar $lanes lane
-    set unit_w [size trim MUN0 w]
-    set unit_l [size trim MUN0 l]
+    set type [size trim $unit model]
+    set unit_w [size trim $unit w]
+    set unit_l [size trim $unit l]
     set pair [mos_width $unit_l 2]
     set cols [expr {[llength [lindex $rows 0]] / 2}]
     set x2 [expr {$cols * $pair + ($cols - 1) * 0.6 + 1.0}]
@@ -82,10 +68,10 @@ proc switch_slices {x0 y_n lanes} {
         set xa [expr {$x0 + 4.0 * $j + 0.8}]
         set xb [expr {$xa + 2.0}]
         set sw [expr {$bit eq "sign" ? "" : $bit}]
-        mos ninv$j nfet_01v8 [size trim MIN\[$j\] w] [size trim MIN\[$j\] l] 1 $xa $y_n botc 0
-        mos nsw$j nfet_01v8 [size trim MSN$sw w] [size trim MSN$sw l] 1 $xb $y_n botc 0
-        mos pinv$j pfet_01v8 [size trim MIP\[$j\] w] [size trim MIP\[$j\] l] 1 $xa $y_p topc 0
-        mos psw$j pfet_01v8 [size trim MSP$sw w] [size trim MSP$sw l] 1 $xb $y_p topc 0
+        foreach name {ninv nsw pinv psw} device [list MIN\[$j\] MSN$sw MIP\[$j\] MSP$sw] x [list $xa $xb $xa $xb] {
+            set upper [string match p* $name]
+            mos $name$j [size trim $device model] [size trim $device w] [size trim $device l] 1 $x [expr {$upper ? $y_p : $y_n}] [expr {$upper ? "topc" : "botc"}] 0
+        }
 
         # inverter, its input down to a pin, its output up an m3 riser to the switch gates
         foreach name {ninv pinv} side {b t} supply {vss vdd} {
@@ -146,18 +132,30 @@ proc switch_slices {x0 y_n lanes} {
 # Trim: N array at the bottom, P array under the vdd strap, the switches between them on the
 # right of the m3 lanes, where dn and dp share a lane each, the arrays being apart
 proc draw_trim {} {
-    global trim_n_rows trim_p_rows
-    foreach {rows token pattern} [list $trim_n_rows D MTD $trim_n_rows N MTN $trim_p_rows P MTP \
-            {*}[concat {*}[lmap bit {0 1 2 3 4} { list $trim_n_rows $bit MUN$bit* $trim_p_rows $bit MUP$bit* }]]] {
-        if {[llength [lsearch -all [concat {*}$rows] $token]] != [count $pattern]} { error "trim: the plan's $token units differ from $pattern" }
+    # Trim unit plans, bottom row first, two units an instance. N array: D is the diode on ibt,
+    # N the mirror into pd, 0-4 the units of dn0-dn4; P array: P is the diode on pd, 0-4 the
+    # units of dp0-dp4. x is a dummy, and every row has one at each end.
+    set bits {{x 4 3 4 2 4 3 3 4 2 4 3 4 x} {x x 4 x 1 4 0 x 4 1 x 4 x x} {x 4 3 4 2 4 3 3 4 2 4 3 4 x}}
+    set mirror {{x D N D N D N N D N D N D x} {x N D N D N D D N D N D N x} {x D N D N D N N D N D N D x}}
+    set n_rows [list {x x D N D N D N D N D N x x} {*}$mirror {*}$bits {*}$mirror {x x N D N D N D N D N D x x}]
+    set diodes {x P P P P P P P P P P P P x}
+    set p_rows [list $diodes $diodes {*}$bits $diodes {x P P P P P P x P P P P P x}]
+
+    # unit counts against the netlist
+    foreach {rows token pattern} [list $n_rows D MTD $n_rows N MTN $p_rows P MTP \
+            {*}[concat {*}[lmap bit {0 1 2 3 4} { list $n_rows $bit MUN$bit* $p_rows $bit MUP$bit* }]]] {
+        set units 0
+        dict for {name params} $::netlist(trim) { if {[string match $pattern $name]} { incr units [dict get $params m] } }
+        if {[llength [lsearch -all [concat {*}$rows] $token]] != $units} { error "trim: the plan's $token units differ from $pattern" }
     }
+
     set x [expr {7 * [mos_width [size trim MUN0 l] 2] + 6 * 0.6 + 2.4}]
     foreach net {pd ibt 0 1 2 3 4} {
         foreach name [expr {[string is integer $net] ? [list dn$net dp$net] : $net}] { set lane($name) $x }
         set x [expr {$x + 0.8}]
     }
-    lassign [unit_array tn nfet_01v8 $trim_n_rows {G ibt D ibt N pd 0 dn0 1 dn1 2 dn2 3 dn3 4 dn4} {4 7} 2.4 lane] n_x2 n_top n_last
-    lassign [unit_array tp pfet_01v8_lvt $trim_p_rows {G pd P pd 0 dp0 1 dp1 2 dp2 3 dp3 4 dp4} {2 5} [expr {$n_top + 4.4}] lane] p_x2 top
+    lassign [unit_array tn MUN0 $n_rows {G ibt D ibt N pd 0 dn0 1 dn1 2 dn2 3 dn3 4 dn4} {4 7} 2.4 lane] n_x2 n_top n_last
+    lassign [unit_array tp MUP0 $p_rows {G pd P pd 0 dp0 1 dp1 2 dp2 3 dp3 4 dp4} {2 5} [expr {$n_top + 4.4}] lane] p_x2 top
     set switches [switch_slices [expr {$x + 1.0}] [expr {$n_last + 1.25}] lane]
     hwire m2 [dict get $switches vss] $n_x2 [expr {$x + 0.7}]
 
