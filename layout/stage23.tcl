@@ -6,22 +6,23 @@
 # on even and the P row's on odd multiples of 0.7 um, so the two rows' risers never meet.
 proc riser_x {x phase} { expr {ceil(($x - $phase) / 1.4 - 1e-6) * 1.4 + $phase} }
 
-proc row_device {cell name x y0 side phase} {
+proc row_device {cell name x y0 side phase y_source} {
     set nf [size $cell $name nf]
     set fw [expr {[size $cell $name w] / double($nf)}]
     set l [size $cell $name l]
     set s [expr {$side eq "top" ? 1 : -1}]
     lassign [size $cell $name nodes] drain gate
     set y [expr {$y0 + $s * $fw / 2.0}]
-    mos $name [size $cell $name model] $fw $l $nf [expr {$x + [mos_width $l $nf] / 2.0}] $y [expr {$side eq "top" ? "botc" : "topc"}] 0
-    set xd [riser_x [expr {$x + [mos_width $l $nf] + 0.6}] $phase]
+    set width [mos_width $l $nf]
+    mos $name [size $cell $name model] $fw $l $nf [expr {$x + $width / 2.0}] $y [expr {$side eq "top" ? "botc" : "topc"}] 0
+    set xd [riser_x [expr {$x + $width + 0.6}] $phase]
     set xg [expr {$xd + 1.4}]
 
     # drain vias near the gate side keep the risers short
     set yd [expr {$fw > 1.5 ? $y + $s * ($fw / 2.0 - 0.45) : $y}]
     for {set k 0} {$k <= $nf} {incr k 2} { via 1 [col_x $name $k] $yd }
     for {set k 1} {$k <= $nf} {incr k 2} {
-        tap_col $name $k $::ring_side($side) 0
+        tap_col $name $k $y_source 0
         lappend ::stubs [col_x $name $k]
     }
     hwire m2 $yd [col_x $name 0] $xd
@@ -69,12 +70,11 @@ proc draw_stages {x0 top y_o1} {
     lappend ::risers $x_zg $x_z
 
     # N row between its capacitors: CZ on the left under the zg riser, C3 on the right
-    set ::ring_side(top) 0
     set n_left [expr {[row_mim stage2 CZ $x_zg left] - 1.0}]
     set x [expr {$n_left + 1.0}]
     set n_top 0
     foreach name {MZ MB M3B M3C} cell {stage2 stage2 stage3 stage3} {
-        set x [row_device $cell $name $x 1.3 top $x0]
+        set x [row_device $cell $name $x 1.3 top $x0 0]
         set n_top [expr {max($n_top, [gate_y $name top] + 1.0)}]
     }
     set n_right [expr {$x - 0.2}]
@@ -85,7 +85,7 @@ proc draw_stages {x0 top y_o1} {
 
     # MN next to C3, so that o3 stays short, in a p-tap ring and an n-well ring
     set x1 [expr {$right + 2.8}]
-    set mn [output_device MN n $x1 0 $top]
+    set mn [output_device MN $x1 $top]
     lassign [dict get $mn box] - - x2 y2
     ring mn_ring ptap $x1 0 $x2 $y2
     tap_ring ntap [expr {$x1 - 1.8}] -1.8 [expr {$x2 + 1.8}] [expr {$y2 + 1.8}]
@@ -97,10 +97,9 @@ proc draw_stages {x0 top y_o1} {
     set order {o3 zg n3 ibr z o2}
     foreach net $order i [lsearch -all $order *] { set track($net) [expr {$n_top + 1.2 + 0.8 * $i}] }
     set p_bottom [expr {$track(o2) + 1.2}]
-    set ::ring_side(bottom) $top
     set x [expr {$x0 + 4.5}]
     foreach name {MA MO M3A MRP M3P} cell {stage2 stage2 stage3 stage3 stage3} {
-        set x [row_device $cell $name $x [expr {$p_bottom + 1.3 + [size $cell $name w] / double([size $cell $name nf])}] bottom [expr {$x0 + 0.7}]]
+        set x [row_device $cell $name $x [expr {$p_bottom + 1.3 + [size $cell $name w] / double([size $cell $name nf])}] bottom [expr {$x0 + 0.7}] $top]
     }
     set p_right [expr {max($x - 0.2, $right)}]
     ring s23_pring ntap $x0 $p_bottom $p_right $top

@@ -1,23 +1,27 @@
 # Stage 4, the output devices
 
-# Output devices, MN (type n, gates up) and Mf (type p, gates down). Drains fill the half of
+# Output devices, MN (gates up) and Mf (gates down). Drains fill the half of
 # every finger next to the gates and sources the other half, each with a via array into an m3
 # band. The source band goes up to the device's own m4 strap, which meets the core's strap
 # only at the supply pin.
-proc output_device {name type x1 y1 top} {
+proc output_device {name x1 top} {
+    set model [size stage4 $name model]
     set nf [size stage4 $name nf]
     set fw [expr {[size stage4 $name w] / double($nf)}]
     set l [size stage4 $name l]
     set inner [expr {$fw / 2.0 - 0.6}]
     set x [expr {$x1 + 2.0 + [mos_width $l $nf] / 2.0}]
-    if {$type eq "n"} {
-        set y [expr {$y1 + 2.2 + $fw / 2.0}]
-        mos $name [size stage4 $name model] $fw $l $nf $x $y
-        set s 1
+    set s [expr {[string match n* $model] ? 1 : -1}]
+    if {$s > 0} {
+        set y [expr {2.2 + $fw / 2.0}]
+        mos $name $model $fw $l $nf $x $y
+        set y1 0
+        set y2 [expr {$y + $fw / 2.0 + 1.6}]
     } else {
         set y [expr {$top - 1.6 - $fw / 2.0}]
-        mos $name [size stage4 $name model] $fw $l $nf $x $y topc 0
-        set s -1
+        mos $name $model $fw $l $nf $x $y topc 0
+        set y1 [expr {$y - $fw / 2.0 - 2.0}]
+        set y2 $top
     }
     for {set k 0} {$k <= $nf} {incr k} {
         set yv [expr {$y + ($k % 2 ? -$s : $s) * ($fw / 4.0)}]
@@ -33,7 +37,7 @@ proc output_device {name type x1 y1 top} {
 
     # gates: the kit contacts short fingers on alternate sides, joined here round the left
     set xg [expr {[col_x $name 0] - 0.9}]
-    set yg [gate_y $name [expr {$type eq "n" ? "top" : "bottom"}]]
+    set yg [gate_y $name [expr {$s > 0 ? "top" : "bottom"}]]
     hwire m1 $yg $xg [finger_x $name [expr {$nf - 1}]] 0.23
     if {$l < 0.26 && $nf > 1} {
         set yf [gate_y $name bottom]
@@ -42,19 +46,13 @@ proc output_device {name type x1 y1 top} {
     }
     via 1 $xg $yg
     via 2 $xg $yg
-    if {$type eq "n"} {
-        set y2 [expr {$y + $fw / 2.0 + 1.6}]
-    } else {
-        set y1 [expr {$y - $fw / 2.0 - 2.0}]
-        set y2 $top
-    }
     set x2 [expr {$xb + 1.3}]
     return [dict create box [list $x1 $y1 $x2 $y2] drain $drain source $source left $xa gate [list $xg $yg]]
 }
 
 proc draw_stage4 {x0 top y_o1 mn} {
     set x1 [expr {$x0 + 4.2}]
-    set mf [output_device MF p $x1 0 $top]
+    set mf [output_device MF $x1 $top]
     lassign [dict get $mf box] - y1 x2
     if {$y_o1 > $y1 - 3.0} { error "stage 4: the o1 run at $y_o1 runs into Mf" }
 
