@@ -59,12 +59,14 @@ blocks: netlist
 clean:
 	rm -rf build/netlist build/signoff build/blocks
 
-# Core layout (Magic) and its picture; build/layout is never committed
+# Core layout (Magic) and its picture; build/layout is never committed. The GDS is written
+# under a temporary name and moved into place, so a bench starting meanwhile never reads half a file.
 .PHONY: layout
 layout: build/netlist/ota4_lvs.spice
-	rm -f build/layout/ota4.gds
+	rm -f build/layout/ota4.part.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota4.tcl </dev/null
-	test -s build/layout/ota4.gds
+	test -s build/layout/ota4.part.gds
+	mv build/layout/ota4.part.gds build/layout/ota4.gds
 	$${PYTHON_EXE:-python3} layout/png.py
 
 # Extracted coupling into the trim's reference gates and the inputs, and Rz as drawn against

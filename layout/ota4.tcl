@@ -1,9 +1,5 @@
 # ota4 core, drawn with Magic's sky130 device generators; sizes come from build/netlist
 
-# Cm units in columns and rows
-set cm_nx 3
-set cm_ny 2
-
 # Schematic sizes: every instance's nodes, model and numeric parameters
 proc read_cell {cell} {
     set f [open build/netlist/$cell.spice]
@@ -26,11 +22,7 @@ proc read_cell {cell} {
     return $devices
 }
 
-foreach cell {stage1 trim stage2 stage3 stage4} { set netlist($cell) [read_cell $cell] }
 proc size {cell name key} { dict get $::netlist($cell) $name $key }
-set f [open spice/ota4.spice]
-regexp -line {^XCM\s.*\sW=(\S+)\s+L=(\S+)} [read $f] -> cm_w cm_l
-close $f
 
 # Shapes, vias from the kit's own procedures (as many cuts as the box holds), ports and names
 proc um {v} { format %.3fum [expr {round($v * 200.0) / 200.0}] }
@@ -44,11 +36,6 @@ proc via {level x y {w 0} {h 0}} {
     set h [expr {max($h, [dict get {1 0.26 2 0.28 3 0.32 4 1.18} $level]) / 2}]
     setbox [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
     sky130::via${level}_draw
-}
-
-proc stack {x y} {
-    foreach level {1 2 3} { via $level $x $y }
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
 proc pin {name layer x1 y1 x2 y2} { rect $layer $x1 $y1 $x2 $y2; label $name c $layer; port make }
@@ -141,13 +128,14 @@ proc tap_ring {kind x1 y1 x2 y2} {
 }
 
 # Ring sides on a supply strap: a via stack every 3 um, clear of risers and source stubs
-proc near {x list d} {
-    foreach r $list { if {abs($r - $x) < $d} { return 1 } }
-    return 0
-}
 proc tie {x1 x2 y} {
     for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 0.8} {set x [expr {$x + 3.0}]} {
-        if {![near $x $::risers 1.2] && ![near $x $::stubs 0.6]} { stack $x $y }
+        set clear 1
+        foreach r $::risers { if {abs($r - $x) < 1.2} { set clear 0 } }
+        foreach r $::stubs { if {abs($r - $x) < 0.6} { set clear 0 } }
+        if {!$clear} { continue }
+        foreach level {1 2 3} { via $level $x $y }
+        rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     }
 }
 
@@ -164,31 +152,31 @@ proc centroid {label groups} {
     }
 }
 
-foreach block {trim stage1 stage23 stage4} { source layout/$block.tcl }
-
 # Miller capacitor: the units' bottom plates make one m3 sheet (out) under the top plates,
 # which an m5 strap joins (o1); o1 arrives on m4 at the left column
 proc draw_cm {x0 yc y_o1 trunk} {
-    global cm_w cm_l cm_nx cm_ny
-    set dx [expr {$cm_w + 3.06}]
-    set dy [expr {$cm_l + 1.6}]
-    set width [expr {$cm_nx * ($cm_w + 1.86) + ($cm_nx - 1) * 1.2}]
-    set height [expr {$cm_ny * ($cm_l + 0.4) + ($cm_ny - 1) * 1.2}]
+    set f [open spice/ota4.spice]
+    regexp -line {^XCM\s.*\sW=(\S+)\s+L=(\S+)} [read $f] -> w l
+    close $f
+    set nx 3
+    set ny 2
+    set dx [expr {$w + 3.06}]
+    set dy [expr {$l + 1.6}]
+    set width [expr {$nx * ($w + 1.86) + ($nx - 1) * 1.2}]
+    set height [expr {$ny * ($l + 0.4) + ($ny - 1) * 1.2}]
     set xc [expr {$x0 + $width / 2.0}]
-    place [device cap_mim_m3_1 w $cm_w l $cm_l nx $cm_nx ny $cm_ny] $xc $yc
+    place [device cap_mim_m3_1 w $w l $l nx $nx ny $ny] $xc $yc
     rect m3 $x0 [expr {$yc - $height / 2}] [expr {$x0 + $width}] [expr {$yc + $height / 2}]
-    set xs {}
-    set ys {}
-    for {set i 0} {$i < $cm_nx} {incr i} { lappend xs [expr {$xc + ($i - ($cm_nx - 1) / 2.0) * $dx - 0.73}] }
-    for {set j 0} {$j < $cm_ny} {incr j} { lappend ys [expr {$yc + ($j - ($cm_ny - 1) / 2.0) * $dy}] }
-    if {[tcl::mathfunc::min {*}[lmap y $ys {expr {abs($y - $y_o1)}}]] > $cm_l / 2.0 - 1.0} { error "Cm: the o1 run misses the top plates" }
+    set xs [lmap i [lsearch -all [lrepeat $nx 0] *] { expr {$xc + ($i - ($nx - 1) / 2.0) * $dx - 0.73} }]
+    set ys [lmap j [lsearch -all [lrepeat $ny 0] *] { expr {$yc + ($j - ($ny - 1) / 2.0) * $dy} }]
+    if {[tcl::mathfunc::min {*}[lmap y $ys {expr {abs($y - $y_o1)}}]] > $l / 2.0 - 1.0} { error "Cm: the o1 run misses the top plates" }
     foreach x $xs {
         foreach y $ys { via 4 $x $y 3.0 3.0 }
     }
     rect m5 [expr {[lindex $xs 0] - 1.8}] [expr {[lindex $ys 0] - 1.8}] [expr {[lindex $xs end] + 1.8}] [expr {[lindex $ys end] + 1.8}]
     lassign $trunk xt ym
     hwire m3 $ym $xt $x0 2.0
-    return [list [expr {[lindex $xs 0] - $cm_w / 2.0 + 1.0}] [expr {$x0 + $width}] [expr {$yc + $height / 2}]]
+    return [dict create o1 [expr {[lindex $xs 0] - $w / 2.0 + 1.0}] right [expr {$x0 + $width}]]
 }
 
 # Floorplan, left to right: trim, stage 1, stages 2 and 3, stage 4 with the pins, Cm.
@@ -199,6 +187,9 @@ set stubs {}
 
 # Magic ends with status 0 after a script error, so the script catches its own
 if {[catch {
+    foreach cell {stage1 trim stage2 stage3 stage4} { set netlist($cell) [read_cell $cell] }
+    foreach block {trim stage1 stage23 stage4} { source layout/$block.tcl }
+
     drc off
     cellname create ota4
     load ota4
@@ -215,16 +206,16 @@ if {[catch {
     vwire m3 $x [dict get $trim o1_y] $y_o1 0.4
     via 3 $x $y_o1
     via 3 [dict get $stage1 o1] $y_o1
-    hwire m4 $y_o1 $x [lindex $cm 0] 0.6
+    hwire m4 $y_o1 $x [dict get $cm o1] 0.6
     name o1 m4 [expr {$x + 1.0}] $y_o1
 
     # supply straps
     set x [dict get $stage4 pin]
     rect m4 -1.5 -1.5 $x 1.0
     rect m4 -1.5 [expr {$top - 1.0}] $x [expr {$top + 2.5}]
-    puts [format "ota4: %.1f um x %.1f um, o1 run at %.2f um" [expr {[lindex $cm 1] + 1.5}] [expr {$top + 8.0}] $y_o1]
+    puts [format "ota4: %.1f um x %.1f um, o1 run at %.2f um" [expr {[dict get $cm right] + 1.5}] [expr {$top + 8.0}] $y_o1]
     file mkdir build/layout
-    gds write build/layout/ota4.gds
+    gds write build/layout/ota4.part.gds
 } problem]} {
     puts stderr "ota4.tcl: $problem"
     exit 1
