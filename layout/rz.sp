@@ -12,5 +12,9 @@ let drawn = -1 / i(vdrawn)
 let schematic = -1 / i(vschematic)
 let error_pct = 100 * (drawn / schematic - 1)
 echo "rz drawn $&drawn ohm, schematic $&schematic ohm, $&error_pct %"
+if abs(error_pct) > 1
+  echo "rz drawn more than 1 % off the schematic"
+  quit 1
+end
 .endc
 .end
