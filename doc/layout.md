@@ -1,12 +1,25 @@
 # ota4 layout
 
-The amplifier core is drawn by `layout/ota4.tcl`, a Magic script that places the kit's own
-parameterised devices (Magic's sky130 device generators) at fixed coordinates and draws every
-net's wires explicitly. Device sizes are read from `build/netlist/{stage1,trim,stage2,stage3,stage4}.spice`,
+The amplifier core is drawn by Magic scripts that place the kit's own parameterised devices
+(Magic's sky130 device generators) at fixed coordinates and draw every net's wires
+explicitly. Device sizes are read from `build/netlist/{stage1,trim,stage2,stage3,stage4}.spice`,
 which `make netlist` writes from xschem, so an edit in a schematic reaches the drawing on the
-next `make layout`. Cm's width and length come from `spice/ota4.spice`. The script writes
-`build/layout/ota4.gds` and the two pictures in this folder. Sign-off is
+next `make layout`. Cm's width and length come from `spice/ota4.spice`. Sign-off is
 `signoff run signoff/ota4.toml` (DRC, LVS, extraction and the core's own loop bench).
+
+`layout/ota4.tcl` holds the shape procedures that every block uses, the floorplan, the supply
+straps, the o1 run, Cm and the GDS write. It sources one script for each block:
+
+| script | draws |
+|---|---|
+| `layout/trim.tcl` | the N and P unit arrays, their m3 lanes and the six switch slices |
+| `layout/stage1.tcl` | the input pair, tail mirror and load rows, their rings and spines |
+| `layout/stage23.tcl` | the N and P rows of stages 2 and 3, CZ, C3, Rz and MN's rings |
+| `layout/stage4.tcl` | MN and Mf, the out trunk and the vss, vdd and out pins |
+
+`make layout` writes the GDS under a temporary name and moves it to `build/layout/ota4.gds`
+when Magic has finished, so a bench that starts meanwhile never reads a half-written file.
+It then draws the two pictures in this folder.
 
 ## Floorplan
 
@@ -15,7 +28,7 @@ next `make layout`. Cm's width and length come from `spice/ota4.spice`. The scri
 The picture is the drawn layout itself, written by `layout/png.py` during `make layout`.
 From left to right we have the trim array, stage 1, stages 2 and 3 with MN under the end of
 stage 3, stage 4 with the out trunk and the supply pins, and Cm. The core measures about
-371 um by 65 um.
+375 um by 65 um.
 
 | block | what is there |
 |---|---|
@@ -35,7 +48,8 @@ on the trim's own lanes, left of the point where o1 starts.
 
 Rz is one res_high_po stripe of W=0.35 and L=50, as in the schematic, laid along the top of
 stages 2 and 3 with a dummy poly stripe on each side. `make coupling` simulates the drawn
-device against the schematic's at tt and prints both (70609 ohm each).
+device against the schematic's at tt and prints both (50710 ohm each). The deck fails when the
+two differ by more than 1 %.
 
 ## Matching
 
@@ -82,8 +96,8 @@ the far end of the core) to the pin's centre.
 
 | strap | layer | length (um) | width (um) | squares | ohms | idle | 1 mA peak | drop at peak | cuts (capacity) |
 |---|---|---|---|---|---|---|---|---|---|
-| core vss | m4 | 278 | 2.5 | 111 | 5.2 | 70 uA | 70 uA | 0.37 mV, far end | one stack every 3 um |
-| core vdd | m4 | 278 | 3.5 | 79 | 3.7 | 70 uA | 70 uA | 0.26 mV, far end | one stack every 3 um |
+| core vss | m4 | 277 | 2.5 | 111 | 5.2 | 70 uA | 70 uA | 0.36 mV, far end | one stack every 3 um |
+| core vdd | m4 | 277 | 3.5 | 79 | 3.7 | 70 uA | 70 uA | 0.26 mV, far end | one stack every 3 um |
 | MN source to vss pin | m4 | 3.0 and 28.0 | 1.15 and 4.75 | 8.5 | 0.40 | 95 uA | 1 mA | 0.40 mV | via1 6 (1.7 mA), via2 4 (1.9 mA), via3 10 (4.8 mA) |
 | Mf source to vdd pin | m4 | 14.7 | 4.65 | 3.2 | 0.15 | 95 uA | 1 mA | 0.15 mV | via1 52 (15 mA), via2 44 (21 mA), via3 176 (84 mA) |
 | MN drains to trunk | m3 | 3.0 and 21.0 | 1.25 and 2.8 | 9.9 | 0.46 | 95 uA | 1 mA | 0.46 mV | via1 9 (2.6 mA), via2 6 (2.9 mA) |
@@ -103,25 +117,35 @@ drains and its band and well under 0.1 ohm for Mf.
 The loop benches of `signoff/refbuf.toml` run on this extracted core in place of the
 schematic. The table gives the worst value of each row over its loads and levels at each
 corner, from `signoff sim signoff/refbuf.toml loop` and `loopl`, once with `--schematic` and
-once on the extracted core (capacitance only).
+once on the extracted core (capacitance only). Note that the schematic runs leave out the
+core's estimated wire loads, because a drawn block loses them, so the two columns differ by
+exactly what the drawing adds.
 
 | corner | gm_range, sch (dB) | gm_range, ext (dB) | pm_12n, sch (deg) | pm_12n, ext (deg) | loc_gm, sch (dB) | loc_gm, ext (dB) | loc_pm, sch (deg) | loc_pm, ext (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15.14 | 11.63 | 62.4 | 59.9 | 12.06 | 9.93 | 45.7 | 46.8 |
-| ss_cold | 16.39 | 12.97 | 68.7 | 67.5 | 8.74 | 6.44 | 50.8 | 49.5 |
-| ss_hot | 17.13 | 13.59 | 63.6 | 62.3 | 11.19 | 8.98 | 49.3 | 49.7 |
-| ff_cold | 13.70 | 10.20 | 62.2 | 58.4 | 12.42 | 10.33 | 42.4 | 43.7 |
-| ff_hot | 15.02 | 11.50 | 54.7 | 51.5 | 15.53 | 13.62 | 41.5 | 43.4 |
+| tt | 17.15 | 13.12 | 65.7 | 64.0 | 13.78 | 12.36 | 40.2 | 41.7 |
+| ss_cold | 18.41 | 14.47 | 71.4 | 70.7 | 10.70 | 9.06 | 46.9 | 47.7 |
+| ss_hot | 19.17 | 15.09 | 66.5 | 65.7 | 12.87 | 11.39 | 44.6 | 45.6 |
+| ff_cold | 15.59 | 11.69 | 65.7 | 63.1 | 14.21 | 12.80 | 36.4 | 38.1 |
+| ff_hot | 16.83 | 12.94 | 58.2 | 55.9 | 16.93 | 15.72 | 36.5 | 38.4 |
 
 The limits are 10 dB for gm_range, 45 deg for pm_12n, 6 dB for loc_gm and 30 deg for loc_pm.
-The drawing costs about 3.5 dB of gain margin at 12 nF and 2 dB of the local loop's gain
-margin at every corner, which leaves gm_range at ff_cold and loc_gm at ss_cold close to their
-limits.
+The drawing costs about 4 dB of gain margin at 12 nF and 1.5 dB of the local loop's gain
+margin at every corner. The closest row is gm_range at ff_cold, 1.7 dB above its limit.
 
-Almost all of that loss comes from one node, o3, the small gate node of MN. The drawing puts
-about 10 fF of wire and fringe capacitance on it, against roughly 8 fF for C3 itself. A loop
-run at ff_hot on the extracted netlist with only o3's capacitors deleted by hand gives
-15.1 dB, the schematic's figure. MN therefore sits next to C3 under the end of stage 3, and o3 has the
-lowest track of the channel. Of those 10 fF, MN's own gate wiring (its short fingers are
-contacted on alternate sides) takes 2.5 fF, C3's plate fringe and tab 1.2 fF, and M3P's
-drain-to-gate fringe 2.1 fF. The rest is the channel track and the risers.
+Almost all of that loss comes from one node, o3, the small gate node of MN. The extraction
+puts 9.7 fF of wire and fringe capacitance on it, against 2.6 fF for C3 itself. We reran the
+ff_cold loop at 12 nF and 1.1 V on the extracted netlist with only o3's capacitors deleted,
+and it gives 15.7 dB, the schematic's 15.6 dB. MN therefore sits next to C3 under the end of
+stage 3, and o3 has the lowest track of the channel. The 9.7 fF divide as follows.
+
+| o3 to | capacitance (fF) | gm_range at ff_cold without it (dB) |
+|---|---|---|
+| vss | 4.2 | 12.56 |
+| ibr | 2.1 | 13.43 |
+| vdd | 2.1 | 12.11 |
+| n3 | 0.7 | |
+| out | 0.6 | 11.80 |
+
+The coupling to ibr is M3P's own drain-to-gate fringe. It costs more than its size suggests,
+because ibr is M3P's gate and the coupling feeds o3 back into it.
