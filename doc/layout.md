@@ -118,8 +118,8 @@ The loop benches of `signoff/refbuf.toml` run on this extracted core in place of
 schematic. The table gives the worst value of each row over its loads and levels at each
 corner, from `signoff sim signoff/refbuf.toml loop` and `loopl`, once with `--schematic` and
 once on the extracted core (capacitance only). Note that the schematic runs leave out the
-core's estimated wire loads, because a drawn block loses them, so the two columns differ by
-exactly what the drawing adds.
+core's estimated wire loads, because a drawn block loses them, so the difference between the
+two columns is what the drawing adds.
 
 | corner | gm_range, sch (dB) | gm_range, ext (dB) | pm_12n, sch (deg) | pm_12n, ext (deg) | loc_gm, sch (dB) | loc_gm, ext (dB) | loc_pm, sch (deg) | loc_pm, ext (deg) |
 |---|---|---|---|---|---|---|---|---|
@@ -147,5 +147,5 @@ stage 3, and o3 has the lowest track of the channel. The 9.7 fF divide as follow
 | n3 | 0.7 | |
 | out | 0.6 | 11.80 |
 
-The coupling to ibr is M3P's own drain-to-gate fringe. It costs more than its size suggests,
-because ibr is M3P's gate and the coupling feeds o3 back into it.
+The coupling to ibr is M3P's own drain-to-gate fringe. It costs more than its size alone
+would, probably because ibr is M3P's gate, so the coupling feeds o3 back into M3P.
