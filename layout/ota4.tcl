@@ -1,4 +1,4 @@
-# ota4 core, drawn with Magic's sky130 device generators; sizes come from build/netlist
+# ota4 core, drawn with Magic's sky130 device generators at the schematic's sizes
 
 # Schematic sizes: every instance's nodes, model and numeric parameters
 proc read_cell {cell} {
@@ -180,7 +180,7 @@ proc draw_cm {x0 yc y_o1 trunk} {
 }
 
 # Floorplan, left to right: trim, stage 1, stages 2 and 3, stage 4 with the pins, Cm.
-# The vss strap runs along the bottom and the vdd strap along the top; o1 crosses on m4.
+# The vss strap runs along the bottom and the vdd strap along the top, and o1 crosses on m4.
 set edge_bottom -3.0
 set risers {}
 set stubs {}

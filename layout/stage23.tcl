@@ -1,9 +1,7 @@
-# Stages 2 and 3, and Rz
+# Stages 2 and 3 with CZ, C3, Rz and MN
 
-# Stages 2 and 3: N devices in a p-tap ring at the bottom, P devices in an n-tap ring above,
-# gates facing the channel between the rings, where every net has its own m2 track. Sources
-# run to the outer ring sides in m1; drains and gates rise to their tracks on m3, the N row's
-# on even and the P row's on odd multiples of 0.7 um, so the two rows' risers never meet.
+# Risers of the N row sit on even multiples of 0.7 um from x0 and those of the P row on odd
+# ones, so the two rows' risers never meet
 proc riser_x {x phase} { expr {ceil(($x - $phase) / 1.4 - 1e-6) * 1.4 + $phase} }
 
 proc row_device {cell name x y0 side phase y_source} {
@@ -63,6 +61,9 @@ proc row_mim {cell name xt side} {
     return [expr {$xc + $w / 2.0 + 2.5}]
 }
 
+# N devices in a p-tap ring at the bottom, P devices in an n-tap ring above, gates facing the
+# channel between the rings, where every net has its own m2 track. Sources run to the outer
+# ring sides in m1, and drains and gates rise to their tracks on m3.
 proc draw_stages {x0 top y_o1} {
     global terms
     set x_zg [expr {$x0 + 0.7}]

@@ -2,7 +2,7 @@
 
 # One array of long-L units in a tap ring, with tap strips before the rows listed in strips.
 # Drains go down to up to three m2 tracks under each row, sources to a track on the row
-# centre, gates to an m2 bar over the top contacts; all end on the m3 lanes on the right.
+# centre, gates to an m2 bar over the top contacts, and all end on the m3 lanes on the right.
 proc unit_array {prefix unit rows names strips y0 lanes} {
     upvar $lanes lane
     set type [size trim $unit model]
