@@ -85,8 +85,8 @@ build/netlist/refbuf_sch.spice: spice/ota4.spice spice/refbuf.spice $(LEAVES:%=b
 	  sed -E 's/\<(ota4|refbuf)\>/\1_sch/g' spice/ota4.spice spice/refbuf.spice; \
 	  cat $(LEAVES:%=build/netlist/%.spice); } > $@.tmp && mv $@.tmp $@
 
-# Crossings outside CI: each block bench, loop, loopl and settle at the five crossing corners
-XCORNERS := sf_cold_lo fs_cold_lo ss_cold_plow ff_cold_phigh ss_hot_phigh
+# Crossings outside CI: each block bench, loop, loopl and settle at the six crossing corners
+XCORNERS := sf_cold_lo sf_cold_phigh fs_cold_lo ss_cold_plow ff_cold_phigh ss_hot_phigh
 XBENCHES := bias stage1 chain floor loop loopl settle
 .PHONY: crossings
 crossings: netlist
