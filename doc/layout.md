@@ -14,8 +14,8 @@ straps, the o1 run, Cm and the GDS write. It sources one script for each block:
 |---|---|
 | `layout/trim.tcl` | the N and P unit arrays, their m3 lanes and the six switch slices |
 | `layout/stage1.tcl` | the input pair, tail mirror and load rows, their rings and spines |
-| `layout/stage23.tcl` | the N and P rows of stages 2 and 3, CZ, C3, Rz and MN's rings |
-| `layout/stage4.tcl` | MN and Mf, the out trunk and the vss, vdd and out pins |
+| `layout/stage23.tcl` | the N and P rows of stages 2 and 3, CZ, C3, Rz, and MN with its rings beside C3 |
+| `layout/stage4.tcl` | the output device shape that MN and Mf share, Mf's rings, the out trunk and the vss, vdd and out pins |
 
 `make layout` writes the GDS under a temporary name and moves it to `build/layout/ota4.gds`
 when Magic has finished, so a bench that starts meanwhile never reads a half-written file.
