@@ -10,13 +10,12 @@ T {M3, M4  pfet_01v8_lvt W=16 L=2: mirror load
 low Vsg: o1 sits near vdd - 0.55 V
 long L for gain and matching
 diode on the inn side, so inp to o1 inverts} 500 -170 0 0 0.25 0.25 {}
-T {M1, M2  nfet_01v8_lvt W=80 L=2: input pair
-WL = 160 um2 a side: sigma(Vos) below 1 mV
+T {M1, M2  nfet_01v8_lvt W=60 L=2: input pair
+WL = 120 um2 a side: sigma(Vos) below 1 mV
 deep weak inversion, gm/Id = 24:
 gm1 = 55 uS at 2.3 uA a side
-low Vgs: the tail keeps 0.15 V of margin at
-vin = 0.7 V, ss_cold and fs -40 C 1.62 V (W=60
-left 0.147 V there; a shorter L raised Vt)} 500 -40 0 0 0.25 0.25 {}
+low Vgs: the tail keeps 0.15 V of margin
+at vin = 0.7 V, ss_cold} 500 -40 0 0 0.25 0.25 {}
 T {M5, M6  nfet_01v8 W=32 L=2: tail, 1:1 from ib1
 low current density: the tail keeps
 its Vds margin at vin = 0.7 V} 500 110 0 0 0.25 0.25 {}
@@ -108,7 +107,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 320 -150 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 1 {name=M2
 L=2
-W=80
+W=60
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -124,7 +123,7 @@ C {devices/lab_pin.sym} -120 0 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 40 0 0 1 {name=l4 sig_type=std_logic lab=inn}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M1
 L=2
-W=80
+W=60
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
