@@ -227,3 +227,12 @@ the leaves with the sizes named in the entry).
    read -0.07 V at ss_cold (bias bench op, schematic). Fix: MP1C removed, MP1 a plain diode
    into RP. The output cascodes keep their gates on pa, ib1 falls by 0.3 to 1.4 %, and the
    bias bench reads at least 0.189 V at the five corners.
+
+24. **Stage-1 tail margin at fs, -40 C, 1.62 V (open, a crossing).** With the inputs at 0.7 V
+   the lvt pair's Vgs of about 0.5 V leaves the tail node at 0.195 V, and M5 keeps 0.147 V
+   of margin at fs_cold_lo (stage1 bench, crossings, schematic). A wider pair (W=80) gives
+   0.155 V there and 0.160 V at ss_cold, but its deeper weak inversion raised gm1, so the
+   trim span at tt fell to 11.80 mV (trimdac, extracted), and the gain margin at 12 nF,
+   ff_cold, fell from 11.7 to 11.2 dB (loop, extracted). A shorter pair (L=1.5 at W=60 or
+   W=45) gave 0.148 and 0.140 V, because its Vt is higher. The pair stays at W=60 L=2, and
+   the crossing is listed in doc/crossings.md.
