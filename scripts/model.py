@@ -32,11 +32,6 @@ MIN_ROWS = 20
 SIGN_TOL_DEG = 5.0
 SPAN_MIN = 10.0
 
-# Rz and Cz as drawn in stage 2
-RZ_DEVICE = "sky130_fd_pr__res_high_po W=0.35 L=70"
-CZ_DEVICE = "sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1"
-RZ_LEVEL = 0.55
-
 FAILURE_RE = re.compile(
     r"(?im)^\s*(error|fatal)\b|error:|no convergence|singular matrix|timestep too small"
     r"|simulation\(s\) aborted|iteration limit reached|unable to open|undefined parameter"
@@ -342,58 +337,24 @@ def run_logged(command, folder, log_path, what):
 
 
 def ngspice(deck, folder):
+    """Runs a deck of benches/ as it is, in the run folder, where it finds model_run.sp."""
+    deck = ROOT / "benches" / deck
+    log_path = Path(folder) / deck.with_suffix(".log").name
     command = shlex.split(os.environ.get("MODEL_NGSPICE", "ngspice")) + ["-b", str(deck)]
-    log = run_logged(command, folder, Path(deck).with_suffix(".log"), "ngspice")
+    log = run_logged(command, folder, log_path, "ngspice")
     failure = FAILURE_RE.search(log)
     if failure:
         line = log[failure.start():].split("\n", 1)[0].strip()
-        raise BenchError(f"ngspice reports \"{line}\" in {Path(deck).with_suffix('.log')}")
+        raise BenchError(f"ngspice reports \"{line}\" in {log_path}")
     return log
 
 
-def loop_deck(header, netlist, cload, vin=None):
-    """benches/loop.sp after the header, the netlist and spice/refbuf.spice, at the given load."""
-    body = []
-    for line in (ROOT / "benches" / "loop.sp").read_text().splitlines():
-        include = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.I)
-        if include:
-            # The netlist brings the core and refbuf.spice is included above it.
-            if include[1] in ("spice/ota4.spice", "spice/refbuf.spice"):
-                continue
-            line = f".include {ROOT / include[1]}"
-        elif re.match(r"\s*\.end\s*$", line, re.I):
-            continue
-        body.append(line)
-        if re.match(r"\s*\.control\s*$", line, re.I):
-            body.append("set num_threads=1")
-    lines = [f"model: loop gain of the buffer at {cload}", f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'spice' / 'refbuf.spice'}", *body, f".param cload={cload}"]
-    if vin is not None:
-        lines.append(f".param vin={vin}")
-    return "\n".join(lines + [".end"]) + "\n"
-
-
-def rc_deck(header):
-    # Rz sits between MZ's gate and drain, both near one Vgs, so it is biased there with 10 mV across.
-    return "\n".join([
-        "model: Rz and Cz of the active zero block",
-        f".include {header}",
-        f"vza za 0 dc {RZ_LEVEL + 0.005}",
-        f"vzb zb 0 dc {RZ_LEVEL - 0.005}",
-        f"xrz za zb 0 {RZ_DEVICE}",
-        f"vcz cz 0 dc {RZ_LEVEL} ac 1",
-        f"xcz cz 0 {CZ_DEVICE}",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let rz_ohm = 0.01 / abs(i(vza))",
-        'echo "rz_ohm = $&rz_ohm"',
-        "ac lin 1 1meg 1meg",
-        "let cz_f = abs(imag(i(vcz))) / (2 * pi * 1e6)",
-        'echo "cz_f = $&cz_f"',
-        ".endc",
-        ".end",
-    ]) + "\n"
+def write_run_include(folder, includes, parameters=()):
+    """model_run.sp: what a deck takes from this run, the corner header first."""
+    lines = ["* model_run.sp, written by scripts/model.py for one run of a model deck"]
+    lines += [f".include {path}" for path in includes]
+    lines += [f".param {name}={value}" for name, value in parameters]
+    (Path(folder) / "model_run.sp").write_text("\n".join(lines) + "\n")
 
 
 def read_rc(log):
@@ -418,14 +379,14 @@ def bench():
         if not path.is_file():
             raise BenchError(f"no file {path}")
     # The row gives no input level, so the mid-range one is set unless the header has one.
-    vin = None if re.search(r"(?im)^\.param\s+vin\s*=", header.read_text()) else DEFAULT_VIN
+    input_level = [] if re.search(r"(?im)^\.param\s+vin\s*=", header.read_text()) else [("vin", DEFAULT_VIN)]
     report = []
 
     # Rz and Cz at the corner
     rc_folder = folder / "rzcz"
     rc_folder.mkdir(exist_ok=True)
-    (rc_folder / "rzcz.sp").write_text(rc_deck(header))
-    rz, cz = read_rc(ngspice(rc_folder / "rzcz.sp", rc_folder))
+    write_run_include(rc_folder, [header])
+    rz, cz = read_rc(ngspice("model_rzcz.sp", rc_folder))
     fz1_rc = 1.0 / (2 * math.pi * rz * cz)
     report.append(f"Rz {rz:.6g} Ohm, Cz {cz:.6g} F, 1/(2 pi Rz Cz) {fz1_rc:.6g} Hz")
 
@@ -434,12 +395,11 @@ def bench():
     for cload in LOADS:
         run = folder / f"cload_{cload}"
         run.mkdir(exist_ok=True)
-        deck = run / "loop.sp"
         data = run / "loop.dat"
         if data.exists():
             data.unlink()
-        deck.write_text(loop_deck(header, netlist, cload, vin))
-        ngspice(deck, run)
+        write_run_include(run, [header, netlist], [("cload", cload), *input_level])
+        ngspice("model_loop.sp", run)
         freq, t = read_loop(data)
         terms = fit_hs(freq, t)
         fits[cload] = terms

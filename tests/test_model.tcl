@@ -233,18 +233,36 @@ check bench_fz1_rc {[near [dict get $figures fz1_khz] $fz1_rc 1e-5]}
 check bench_agrees {[dict get $figures gbw_err_pct] >= 0 && [dict get $figures gbw_err_pct] < 0.2}
 check bench_fo_400p {[near [dict get $figures fo_400p_khz] [expr {2.4e3 * sqrt(30)}] $tol]}
 
-# The decks: the header, the netlist and refbuf.spice first; the netlist's core in place of
-# spice/ota4.spice; the load set last; the input level set, since the header has none.
-set deck [slurp [file join $env(SIGNOFF_DIR) cload_400p loop.sp]]
-set includes [regexp -all -inline -line {^\.include (\S+)$} $deck]
+# The decks of benches/ run as they are; each run folder gets only model_run.sp, with the
+# header first, then the netlist, the load and the input level (the header has none).
+set run400 [file join $env(SIGNOFF_DIR) cload_400p]
+set loop_deck [file join $root benches model_loop.sp]
+set rc_deck [file join $root benches model_rzcz.sp]
+check deck_loop_ran {[string trim [slurp [file join $run400 ran.txt]]] eq $loop_deck}
+check deck_rc_ran {[string trim [slurp [file join $env(SIGNOFF_DIR) rzcz ran.txt]]] eq $rc_deck}
+check deck_none_written {[lsort [glob -tails -directory $run400 *.sp]] eq {model_run.sp}}
+set params [slurp [file join $run400 model_run.sp]]
+set includes [regexp -all -inline -line {^\.include (\S+)$} $params]
 check deck_order {[lindex $includes 1] eq $header && [lindex $includes 3] eq $netlist
-    && [lindex $includes 5] eq [file join $root spice refbuf.spice]}
+    && [llength $includes] == 4}
+check deck_load {[regexp {\.param cload=400p\n\.param vin=0\.9\n$} $params]}
+check deck_rc_header {[regexp -all -line {^\.include (\S+)$} \
+    [slurp [file join $env(SIGNOFF_DIR) rzcz model_run.sp]]] == 1}
+
+set deck [slurp $loop_deck]
 check deck_no_core {![regexp {spice/ota4\.spice} $deck]}
-check deck_fixture {[regexp -line "^\\.include [file join $root benches fixture.sp]\$" $deck]}
-check deck_load {[regexp {\.param cload=400p\n\.param vin=0\.9\n\.end\n$} $deck]}
+check deck_fixture {[regexp -line {^\.include fixture\.sp$} $deck]}
 check deck_threads {[regexp -line {^set num_threads=1$} $deck]}
-check deck_rc {[regexp -line {^xrz za zb 0 sky130_fd_pr__res_high_po W=0.35 L=70$} \
-    [slurp [file join $env(SIGNOFF_DIR) rzcz rzcz.sp]]]}
+check deck_rc {[regexp -line {^xrz za zb 0 sky130_fd_pr__res_high_po W=0.35 L=70$} [slurp $rc_deck]]}
+
+# A header that sets the input level keeps it.
+set level_header [file join [tmpdir] header_vin.spice]
+spit $level_header "[slurp $header].param vin=0.7\n"
+set env(SIGNOFF_HEADER) $level_header
+check bench_header_vin {[dict get [bench] rc] == 0}
+set params [slurp [file join $env(SIGNOFF_DIR) cload_400p model_run.sp]]
+check deck_header_vin {[regexp {\.param cload=400p\n$} $params]} $params
+set env(SIGNOFF_HEADER) $header
 
 # A model 20 % low and 20 % high: testbenches that print a fixed answer
 proc fixed_tb {name answer} {
