@@ -1,13 +1,22 @@
 # trim.tcl: the trim search for one mismatch sample
 #
-# The fixture (TRIM_FIXTURE, default benches/trim_fixture.sp) holds sources vinp, vts and
-# vt4..vt0 and nodes inp and out. The chosen code minimises the worst |vos| over 0.7, 0.9 and
-# 1.1 V; ties go to the smaller |code|, then the positive one. TRIM_CODES "lo hi" narrows the
+# The fixture (TRIM_FIXTURE, default benches/trim_fixture.sp) holds sources vdd, vinp, vts and
+# vt4..vt0 and nodes inp and out. The search reads operating points, and the chosen code minimises
+# the worst |vos| over 0.7, 0.9 and 1.1 V; ties go to the smaller |code|, then the positive one.
+# That code is then read again at rest in a transient after a supply ramp, and the worst |vos|
+# there is the printed vos_abs_mv (vos_search_mv is the search's). TRIM_CODES "lo hi" narrows the
 # range for speed and TRIM_NGSPICE replaces the simulator (tests).
 # Sourced, it defines namespace trim and runs nothing.
 
 namespace eval trim {
     variable levels {0.7 0.9 1.1}
+
+    # Confirmation at rest
+    variable ramp 2u
+    variable stop 25u
+    variable rest_from 20u
+    variable ceiling 5n
+    variable rest_pp_max 10e-6
     variable failure_re {(?i)no convergence|singular matrix|timestep too small|simulation\(s\) aborted|iteration limit reached|error}
     variable number_re {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
@@ -117,6 +126,97 @@ proc trim::simulate {title includes circuit vdd sim codes} {
     return $table
 }
 
+# The chosen code confirmed at rest: at each level a transient from a dead supply, vdd and
+# the trim pins at logic 1 ramped together, and vos averaged over the last 5 us.
+proc trim::confirm_deck {title includes fixture k vdd} {
+    variable levels
+    variable ramp
+    variable stop
+    variable rest_from
+    variable ceiling
+    set lines [list $title]
+    foreach path $includes { lappend lines ".include $path" }
+    lappend lines [string trimright $fixture]
+    lappend lines "* The buffer oscillates with no load, so the transient carries the 12 nF end of the range."
+    lappend lines "cl out lx 12n" "rl lx 0 0.05"
+    lappend lines .control "set num_threads=1" "save v(inp) v(out)"
+    lappend lines "alter @vdd\[pwl\] = \[ 0 0 $ramp $vdd \]"
+    foreach {source v} [pins $k $vdd] {
+        if {$v == 0} {
+            lappend lines "alter $source dc = 0"
+        } else {
+            lappend lines "alter @$source\[pwl\] = \[ 0 0 $ramp $v \]"
+        }
+    }
+    # The 5 ns ceiling is a fortieth of the period of the fastest loop at 12 nF (the local
+    # one, below 5 MHz). Each level has its own measure names, because a failed measure would
+    # otherwise hand on the previous level's value.
+    set i 0
+    foreach level $levels {
+        incr i
+        lappend lines "alter vinp dc = $level" "tran $ceiling $stop 0 $ceiling uic" \
+            "let vos = v(out) - v(inp)" \
+            "meas tran rest_vos$i avg vos from=$rest_from to=$stop" \
+            "meas tran rest_pp$i pp vos from=$rest_from to=$stop" \
+            "echo \"TRIMREST $level $k \$&rest_vos$i \$&rest_pp$i\""
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+# The confirmation's output as a dict level -> {vos pp} (V); an error if the simulator reports
+# a failure, a level is missing or a result is not a number.
+proc trim::parse_rest {log} {
+    variable failure_re
+    variable number_re
+    variable levels
+    set table {}
+    foreach line [split $log \n] {
+        if {[regexp $failure_re $line]} { error "the simulator reports: [string trim $line]" }
+        if {[regexp {^\s*TRIMREST\s+(\S+)\s+(\S+)\s*(.*?)\s*$} $line -> level k rest]} {
+            set values [split [regsub -all {\s+} $rest " "] " "]
+            if {[llength $values] != 2 || ![regexp $number_re [lindex $values 0]]
+                    || ![regexp $number_re [lindex $values 1]]} {
+                error "the reading at rest at $level V, code $k is not two numbers: \"$rest\""
+            }
+            dict set table $level $values
+        }
+    }
+    foreach level $levels {
+        if {![dict exists $table $level]} { error "no reading at rest at $level V" }
+    }
+    return $table
+}
+
+# Runs the confirmation in the run folder (confirm.sp); returns dict level -> {vos pp} (V). A
+# level whose vos still moves by more than rest_pp_max over the window is not at rest and fails.
+proc trim::confirm {title includes circuit vdd sim k} {
+    variable rest_pp_max
+    set f [open confirm.sp w]
+    puts -nonewline $f [confirm_deck $title $includes $circuit $k $vdd]
+    close $f
+    if {[catch {exec {*}$sim -b confirm.sp > confirm.log 2> confirm.err} msg]} {
+        error "the confirmation failed ($msg); see [file join [pwd] confirm.log] and confirm.err"
+    }
+    set f [open confirm.err]
+    set err [read $f]
+    close $f
+    set f [open confirm.log]
+    set log [read $f]
+    close $f
+    parse $err
+    set rest {}
+    dict for {level values} [parse_rest $log] {
+        lassign $values vos pp
+        if {$pp > $rest_pp_max} {
+            error [format "code %d at %s V is not at rest: vos moves by %.3g uV over the last 5 us" \
+                $k $level [expr {$pp * 1e6}]]
+        }
+        dict set rest $level [list $vos $pp]
+    }
+    return $rest
+}
+
 # The search: the ends of the range and code 0 first, then codes around where vos at 0.9 V
 # crosses zero, widened until the chosen code's neighbours are simulated. vos rises with the
 # code at every level, so the worst |vos| has one minimum and the neighbours decide it.
@@ -185,10 +285,11 @@ proc trim::main {} {
     set root [pwd]
     set includes [list [file normalize $env(SIGNOFF_HEADER)] [file normalize $env(SIGNOFF_NETLIST)] \
         [file join $root spice refbuf.spice]]
-    set title "silrefdrive trim bench: offset against trim code"
+    set conditions ""
     foreach {name label} {SIGNOFF_CORNER corner SIGNOFF_TEMP temp SIGNOFF_SEED seed} {
-        if {[info exists env($name)]} { append title ", $label $env($name)" }
+        if {[info exists env($name)]} { append conditions ", $label $env($name)" }
     }
+    set title "silrefdrive trim bench: offset against trim code$conditions"
     set dir $env(SIGNOFF_DIR)
     file mkdir $dir
     set sim [expr {[info exists env(TRIM_NGSPICE)] ? $env(TRIM_NGSPICE) : "ngspice"}]
@@ -196,11 +297,24 @@ proc trim::main {} {
     set ::trim::session 0
     lassign [search [list trim::simulate $title $includes $circuit $vdd $sim] $codes] best table
     set k [dict get $best code]
-    puts "code = $k"
-    puts [format "vos_abs_mv = %.5f" [expr {[dict get $best worst] * 1e3}]]
-    foreach level {0.7 0.9 1.1} name {vos07_mv vos09_mv vos11_mv} {
-        puts [format "%s = %.5f" $name [expr {[dict get $table "$level $k"] * 1e3}]]
+    set title "silrefdrive trim bench: code $k at rest after a supply ramp$conditions"
+    set rest [confirm $title $includes $circuit $vdd $sim $k]
+
+    set worst 0.0
+    set moving 0.0
+    dict for {level values} $rest {
+        lassign $values vos pp
+        set worst [expr {max($worst, abs($vos))}]
+        set moving [expr {max($moving, $pp)}]
     }
+    puts "code = $k"
+    puts [format "vos_abs_mv = %.5f" [expr {$worst * 1e3}]]
+    puts [format "vos_search_mv = %.5f" [expr {[dict get $best worst] * 1e3}]]
+    foreach level {0.7 0.9 1.1} name {vos07 vos09 vos11} {
+        puts [format "%s_mv = %.5f" $name [expr {[dict get $table "$level $k"] * 1e3}]]
+        puts [format "%s_rest_mv = %.5f" $name [expr {[lindex [dict get $rest $level] 0] * 1e3}]]
+    }
+    puts [format "rest_pp_uv = %.4f" [expr {$moving * 1e6}]]
     puts [format "vos_raw_mv = %.5f" [expr {[dict get $table "0.9 0"] * 1e3}]]
 }
 

@@ -144,7 +144,9 @@ proc trim_run {a lsb} {
     set ::env(FAKE_OFFSET) $a
     set ::env(FAKE_LSB) $lsb
     set r [run $::tclsh $::trim]
-    set f [dict create code none vos_abs_mv none vos07_mv none vos09_mv none vos11_mv none vos_raw_mv none]
+    set f [dict create code none vos_abs_mv none vos_search_mv none vos07_mv none vos09_mv none \
+        vos11_mv none vos07_rest_mv none vos09_rest_mv none vos11_rest_mv none rest_pp_uv none \
+        vos_raw_mv none]
     dict set f rc [dict get $r rc]
     dict set f err [dict get $r err]
     return [dict merge $f [figures [dict get $r out]]]
@@ -158,6 +160,9 @@ check e2e_runs {[dict get $f rc] == 0} [dict get $f err]
 check e2e_code {[dict get $f code] == $code} "code [dict get $f code], expected $code"
 check e2e_worst {[near [dict get $f vos_abs_mv] [expr {$worst * 1e3}] 1e-4]} \
     "vos_abs_mv [dict get $f vos_abs_mv], expected [expr {$worst * 1e3}]"
+check e2e_search_worst {[near [dict get $f vos_search_mv] [expr {$worst * 1e3}] 1e-4]} \
+    "vos_search_mv [dict get $f vos_search_mv], expected [expr {$worst * 1e3}]"
+check e2e_rest_pp {[near [dict get $f rest_pp_uv] 0 1e-9]} "rest_pp_uv [dict get $f rest_pp_uv]"
 foreach level {0.7 0.9 1.1} name {vos07_mv vos09_mv vos11_mv} {
     set want [expr {[dict get $table "$level $code"] * 1e3}]
     check e2e_$name {[near [dict get $f $name] $want 1e-4]} "[dict get $f $name], expected $want"
@@ -202,6 +207,94 @@ foreach path [glob [file join $tmp run trim*.sp]] {
 check narrowed_inside {![llength $outside]} "codes outside -20..3: $outside"
 unset env(TRIM_CODES)
 set env(SIGNOFF_VDD) 1.8
+
+# ---- The confirmation at rest --------------------------------------------------------------
+
+set f [trim_run {5.2e-3 5.0e-3 4.7e-3} $lsb]
+check confirm_runs {[dict get $f rc] == 0} [dict get $f err]
+set deck [slurp [file join $tmp run confirm.sp]]
+foreach {name include} [list \
+        header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
+        refbuf [file join $root spice refbuf.spice]] {
+    check confirm_includes_$name {[string first ".include $include\n" $deck] >= 0} "no .include $include"
+}
+check confirm_fixture {[string first [slurp $env(TRIM_FIXTURE)] $deck] >= 0}
+check confirm_load {[regexp -line {^cl out lx 12n$} $deck] && [regexp -line {^rl lx 0 0.05$} $deck]}
+check confirm_no_op {![regexp -line {^op$} $deck]}
+check confirm_three_transients {[llength [regexp -all -inline -line {^tran 5n 25u 0 5n uic$} $deck]] == 3}
+check confirm_supply_ramp {[regexp -line {^alter @vdd\[pwl\] = \[ 0 0 2u 1.8 \]$} $deck]}
+check confirm_levels {[regexp -all -inline -line {^alter vinp dc = \S+$} $deck]
+    eq {{alter vinp dc = 0.7} {alter vinp dc = 0.9} {alter vinp dc = 1.1}}}
+check confirm_own_measures {[llength [lsort -unique [regexp -all -inline {rest_vos\d} $deck]]] == 3}
+
+# Pins at logic 1 ramp with the supply; pins at 0 stay at 0.
+set deck [trim::confirm_deck title {} "* circuit" -5 1.62]
+check confirm_pins {[regexp {alter @vts\[pwl\] = \[ 0 0 2u 1.62 \]\nalter vt4 dc = 0\nalter vt3 dc = 0\nalter @vt2\[pwl\] = \[ 0 0 2u 1.62 \]\nalter vt1 dc = 0\nalter @vt0\[pwl\] = \[ 0 0 2u 1.62 \]\n} $deck]} $deck
+
+# The row reads the figure at rest, not the searched one: the fake's transient lands 0.3 mV
+# above its operating point at every level.
+set a {5.2e-3 5.0e-3 4.7e-3}
+set table [linear $a $lsb $all]
+lassign [brute $table $all] code worst
+set env(FAKE_REST_SHIFT) 0.3e-3
+set f [trim_run $a $lsb]
+set rest_worst 0.0
+foreach level {0.7 0.9 1.1} name {vos07 vos09 vos11} {
+    set op [expr {[dict get $table "$level $code"] * 1e3}]
+    set at_rest [expr {$op + 0.3}]
+    set rest_worst [expr {max($rest_worst, abs($at_rest))}]
+    check shifted_${name}_mv {[near [dict get $f ${name}_mv] $op 1e-4]} "[dict get $f ${name}_mv], expected $op"
+    check shifted_${name}_rest_mv {[near [dict get $f ${name}_rest_mv] $at_rest 1e-4]} \
+        "[dict get $f ${name}_rest_mv], expected $at_rest"
+}
+check shifted_code {[dict get $f code] == $code} "code [dict get $f code], expected $code"
+check shifted_abs {[near [dict get $f vos_abs_mv] $rest_worst 1e-4]} \
+    "vos_abs_mv [dict get $f vos_abs_mv], expected $rest_worst"
+check shifted_search {[near [dict get $f vos_search_mv] [expr {$worst * 1e3}] 1e-4]} \
+    "vos_search_mv [dict get $f vos_search_mv], expected [expr {$worst * 1e3}]"
+unset env(FAKE_REST_SHIFT)
+
+# Movement at rest: 4 uV is read and printed, 20 uV is not at rest and fails.
+set env(FAKE_REST_PP) 4e-6
+set f [trim_run $a $lsb]
+check rest_pp_printed {[dict get $f rc] == 0 && [near [dict get $f rest_pp_uv] 4.0 1e-3]} \
+    "rc [dict get $f rc], rest_pp_uv [dict get $f rest_pp_uv]: [dict get $f err]"
+set env(FAKE_REST_PP) 20e-6
+check_fails rest_moving { run_ok $tclsh $trim }
+unset env(FAKE_REST_PP)
+
+# A reading at rest that is missing or not a number, and a transient that stops
+foreach mode {restomit restgarble tranfail} {
+    set env(FAKE_MODE) $mode
+    set r [run $tclsh $trim]
+    check confirm_$mode {[dict get $r rc] != 0 && ![regexp -line {^vos_abs_mv = } [dict get $r out]]} \
+        "rc [dict get $r rc]: [dict get $r out]"
+}
+unset env(FAKE_MODE)
+
+# ngspice's own output of a confirmation (tests/cases/trim_confirm.log)
+set rest [trim::parse_rest [slurp [file join $root tests cases trim_confirm.log]]]
+check parse_rest_levels {[lsort [dict keys $rest]] eq {0.7 0.9 1.1}}
+check parse_rest_value {[near [lindex [dict get $rest 0.9] 0] -1.8359e-4 1e-8]} [dict get $rest 0.9]
+check_fails parse_rest_missing { trim::parse_rest "TRIMREST 0.7 -4 -2.5e-4 1e-10\nTRIMREST 1.1 -4 -1.2e-4 1e-10\n" }
+check_fails parse_rest_one_number { trim::parse_rest "TRIMREST 0.7 -4 -2.5e-4\nTRIMREST 0.9 -4 1e-4 0\nTRIMREST 1.1 -4 1e-4 0\n" }
+
+# The confirmation deck in ngspice itself, on the ideal buffer of tests/cases/trim_fixture.sp
+# (5 mV offset, 0.394 mV step): code -13 leaves 5 - 13 x 0.394 = -0.122 mV at every level.
+set real [file join $tmp real]
+file mkdir $real
+set circuit [slurp [file join $root tests cases trim_fixture.sp]]
+set saved [pwd]
+cd $real
+if {[catch {trim::confirm title [list $env(SIGNOFF_HEADER)] $circuit 1.8 ngspice -13} rest]} {
+    check confirm_ngspice 0 $rest
+} else {
+    check confirm_ngspice {[lsort [dict keys $rest]] eq {0.7 0.9 1.1}} $rest
+    dict for {level values} $rest {
+        check confirm_ngspice_[string map {. {}} $level] {[near [lindex $values 0] -0.122e-3 1e-7]} $values
+    }
+}
+cd $saved
 
 # Failed simulations.
 foreach mode {exit1 noconv error omit garble} {

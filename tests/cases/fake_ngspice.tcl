@@ -3,23 +3,36 @@
 # Usage: tclsh tests/cases/fake_ngspice.tcl -b DECK
 # Follows the deck's .control block in order:
 #   alter <source> dc = <v>      sets a source (vinp, vts, vt4..vt0)
+#   alter @<source>[pwl] = [ 0 0 <t> <v> ]
+#                                a ramp from 0 to v (vdd, vts, vt4..vt0); the source is at v
+#                                once the ramp is over
 #   op                           solves vos = a(level) + k * lsb(level), for the level at
 #                                vinp and the code k on the trim pins (sign-magnitude: vts
 #                                at 1 makes k negative; a pin is 1 at SIGNOFF_VDD, 0 at 0 V,
 #                                any other voltage is an error)
+#   tran ... uic                 the same solution at rest, shifted by FAKE_REST_SHIFT, and
+#                                only if vdd ramps to SIGNOFF_VDD
 #   let vos = v(out) - v(inp)    takes the last solution
-#   echo "<text>"                prints the text with $&vos replaced by vos (%.6g, as ngspice)
+#   meas tran <name> avg vos ... the solution; pp vos ...: FAKE_REST_PP
+#   echo "<text>"                prints the text with $&vos and $&<measure> replaced (%.6g,
+#                                as ngspice)
 # Environment:
 #   FAKE_OFFSET, FAKE_LSB  "<0.7 V> <0.9 V> <1.1 V>": a and lsb at the three levels (V)
+#   FAKE_REST_SHIFT, FAKE_REST_PP  vos at rest less vos at the operating point, and the
+#              movement at rest (V, default 0)
 #   FAKE_MODE  ok (default); exit1: exit status 1; noconv: a no-convergence warning;
 #              error: an error message; omit: no result at 1.1 V, code 0; garble: "nan" as
-#              the result at 1.1 V, code 0
+#              the result at 1.1 V, code 0; restomit: no reading at rest at 0.9 V;
+#              restgarble: an unset measure in the reading at rest at 0.9 V; tranfail:
+#              "timestep too small" in the transient at 1.1 V
 
 set levels {0.7 0.9 1.1}
 set vdd $env(SIGNOFF_VDD)
 set offset $env(FAKE_OFFSET)
 set lsb $env(FAKE_LSB)
 set mode [expr {[info exists env(FAKE_MODE)] ? $env(FAKE_MODE) : "ok"}]
+set rest_shift [expr {[info exists env(FAKE_REST_SHIFT)] ? $env(FAKE_REST_SHIFT) : 0}]
+set rest_pp [expr {[info exists env(FAKE_REST_PP)] ? $env(FAKE_REST_PP) : 0}]
 
 proc fatal {msg} {
     puts "Error: $msg"
@@ -45,7 +58,8 @@ proc solve {} {
 
 lassign $argv flag deck
 if {$flag ne "-b" || ![file isfile $deck]} { fatal "usage: fake_ngspice.tcl -b DECK" }
-array set src {vinp 0 vts 0 vt4 0 vt3 0 vt2 0 vt1 0 vt0 0}
+array set src [list vinp 0 vts 0 vt4 0 vt3 0 vt2 0 vt1 0 vt0 0 vdd $vdd]
+array set measures {}
 set f [open $deck]
 set lines [split [read $f] \n]
 close $f
@@ -60,19 +74,38 @@ foreach line $lines {
     if {[regexp {^alter (\S+) dc = (\S+)$} $line -> name v]} {
         if {![info exists src($name)]} { fatal "no device $name" }
         set src($name) $v
+    } elseif {[regexp {^alter @(\S+)\[pwl\] = \[ 0 0 \S+ (\S+) \]$} $line -> name v]} {
+        if {![info exists src($name)] || $name eq "vinp"} { fatal "no ramp for $name" }
+        set src($name) $v
     } elseif {$line eq "op"} {
         set solution [solve]
         if {$mode eq "noconv"} { puts "Warning: no convergence in the operating point" }
+    } elseif {[regexp {^tran \S+ \S+ 0 \S+ uic$} $line]} {
+        if {$src(vdd) != $vdd} { fatal "vdd at $src(vdd) V, not $vdd" }
+        if {$mode eq "tranfail" && $src(vinp) == 1.1} { puts "doAnalyses: TRAN:  Timestep too small" }
+        set solution [expr {[solve] + $rest_shift}]
+    } elseif {$line eq "save v(inp) v(out)"} {
     } elseif {$line eq "let vos = v(out) - v(inp)"} {
         if {![info exists solution]} { fatal "no vector v(out): no analysis yet" }
         set vos $solution
+    } elseif {[regexp {^meas tran (\w+) (avg|pp) vos from=\S+ to=\S+$} $line -> name kind]} {
+        if {![info exists vos]} { fatal "no vector vos" }
+        set measures($name) [expr {$kind eq "avg" ? $vos : $rest_pp}]
     } elseif {[regexp {^echo "(.*)"$} $line -> text]} {
         set value [format %.6g $vos]
         if {[string match {TRIMRES 1.1 0 *} $text]} {
             if {$mode eq "omit"} continue
             if {$mode eq "garble"} { set value nan }
         }
-        puts [string map [list {$&vos} $value] $text]
+        set map [list {$&vos} $value]
+        foreach name [array names measures] {
+            lappend map "\$&$name" [format %.6g $measures($name)]
+        }
+        if {[string match {TRIMREST 0.9 *} $text]} {
+            if {$mode eq "restomit"} continue
+            if {$mode eq "restgarble"} { set map [lrange $map 0 1] }
+        }
+        puts [string map $map $text]
     } elseif {$line ne "set num_threads=1"} {
         fatal "unknown command: $line"
     }

@@ -1,5 +1,6 @@
 * The trim bench's circuit for the tests: an ideal buffer with a 5 mV offset and a 0.394 mV
 * trim step, so that the deck also runs in ngspice itself.
+vdd vdd 0 dc {vdd}
 vinp inp 0 dc 0.9
 vts ts 0 dc 0
 vt4 t4 0 dc 0
