@@ -16,6 +16,8 @@ namespace eval trim {
     variable stop 25u
     variable rest_from 20u
     variable ceiling 5n
+    # A level whose vos moves by more than 10 uV over the window (a fortieth of the 0.4 mV
+    # bar) has not come to rest, and its reading fails the bench.
     variable rest_pp_max 10e-6
     variable failure_re {(?i)no convergence|singular matrix|timestep too small|simulation\(s\) aborted|iteration limit reached|error}
     variable number_re {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
