@@ -44,7 +44,14 @@ drift: netlist layout
 	tclsh scripts/drift.tcl
 
 test: netlist scripts-test model-test signoff
+	$(MAKE) results
 	@echo "== signoff/pending"; cat signoff/pending
+
+# README's results table from the reports of the last signoff runs
+.PHONY: results
+results:
+	echo 'exit [catch {package require json; package require csv}]' | tclsh || { apt-get update && apt-get install -y tcllib; }
+	tclsh scripts/results.tcl README.md build/signoff/refbuf build/signoff/ota4
 
 blocks: netlist
 	@set -e; for b in bias stage1 chain floor; do for c in tt ss_cold; do signoff sim signoff/refbuf.toml $$b --corner $$c; done; done
@@ -71,7 +78,7 @@ build/netlist/refbuf_sch.spice: spice/ota4.spice spice/refbuf.spice $(LEAVES:%=b
 	  cat $(LEAVES:%=build/netlist/%.spice); } > $@.tmp && mv $@.tmp $@
 
 # Crossings outside CI: each block bench, loop, loopl and settle at the five crossing corners
-XCORNERS := ff_hot_lo sf_cold_lo fs_cold_lo ss_cold_plow ff_cold_phigh
+XCORNERS := sf_cold_lo fs_cold_lo ss_cold_plow ff_cold_phigh ss_hot_phigh
 XBENCHES := bias stage1 chain floor loop loopl settle
 .PHONY: crossings
 crossings: netlist
