@@ -67,6 +67,14 @@ layout: build/netlist/ota4_lvs.spice
 	test -s build/layout/ota4.gds
 	$${PYTHON_EXE:-python3} layout/png.py
 
+# Extracted coupling into the trim's reference gates and the inputs, and Rz as drawn against
+# the schematic's (capacitance-only extraction, as in sign-off)
+.PHONY: coupling
+coupling: layout
+	set -o pipefail; magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/coupling.tcl </dev/null | grep '^coupling'
+	{ head -1 layout/rz.sp; echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; tail -n +2 layout/rz.sp; } > build/layout/coupling/rz.sp
+	set -o pipefail; ngspice -b build/layout/coupling/rz.sp 2>&1 | grep '^rz'
+
 build/netlist/ota4_lvs.spice: spice/ota4.spice scripts/lvsnet.sh $(CELLS:%=build/netlist/%.spice)
 	sh scripts/lvsnet.sh
 
@@ -77,8 +85,8 @@ build/netlist/refbuf_sch.spice: spice/ota4.spice spice/refbuf.spice $(LEAVES:%=b
 	  sed -E 's/\<(ota4|refbuf)\>/\1_sch/g' spice/ota4.spice spice/refbuf.spice; \
 	  cat $(LEAVES:%=build/netlist/%.spice); } > $@.tmp && mv $@.tmp $@
 
-# Crossings outside CI: each block bench, loop, loopl and settle at the five crossing corners
-XCORNERS := sf_cold_lo fs_cold_lo ss_cold_plow ff_cold_phigh ss_hot_phigh
+# Crossings outside CI: each block bench, loop, loopl and settle at the six crossing corners
+XCORNERS := sf_cold_lo sf_cold_phigh fs_cold_lo ss_cold_plow ff_cold_phigh ss_hot_phigh
 XBENCHES := bias stage1 chain floor loop loopl settle
 .PHONY: crossings
 crossings: netlist

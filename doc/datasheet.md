@@ -3,7 +3,7 @@
 silrefdrive is a unity-gain reference buffer for SKY130 (1.8 V devices). It copies the level at
 inp onto out, which drives a load of 400 pF to 12 nF with about 50 mOhm of series resistance,
 and one fixed compensation holds over that whole range. The core is a four-stage OTA with one
-outer Miller capacitor Cm (8.9 pF, from out to o1) and an active zero block in stage 2, after
+outer Miller capacitor Cm (9.9 pF, from out to o1) and an active zero block in stage 2, after
 S. A. Fordjour, "A Four-Stage Power and Area Efficient OTA with 30x (400pF - 12nF) Capacitive
 Load Drive Range" (M.S. thesis, Texas A&M University, 2016), Sections 3.1 to 3.5. A 6-bit
 sign-magnitude trim takes the offset under 0.4 mV at 27 C. The circuit is explained in
@@ -146,9 +146,9 @@ ends the same samples reach 0.516 mV (-40 C) and 0.488 mV (85 C), as [offset_dri
 
 ![Core layout](ota4_layout.png)
 
-The core as drawn by layout/ota4.tcl (`make layout`). Cm's six MIM units sit on the left
-and stages 2 to 4 with Rz, Cz and C3 on the right. The input pair and its load are
-common-centroid with dummies inside a guard ring, and the trim units form one regular array.
+The core as drawn by layout/ota4.tcl (`make layout`): from left to right the trim array,
+stage 1, stages 2 and 3, stage 4 with the pins, and Cm's six MIM units. The floorplan, the
+matching and the strap table are in [layout.md](layout.md).
 
 ## Known limits
 
