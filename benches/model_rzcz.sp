@@ -1,11 +1,11 @@
-* model_rzcz: Rz and Cz of the active zero block, as sized in stage 2, at the corner
+* model_rzcz: Rz and Cz of the active zero block at the corner, sized as RZ and CZ of xschem/stage2.sch
 * scripts/model.py writes model_run.sp in the run folder: the corner header.
 .include model_run.sp
 
 * Rz sits between MZ's gate and drain, both near one Vgs, so it is biased there with 10 mV across.
 vza za 0 dc 0.555
 vzb zb 0 dc 0.545
-xrz za zb 0 sky130_fd_pr__res_high_po W=0.35 L=70
+xrz za zb 0 sky130_fd_pr__res_high_po W=0.35 L=50
 vcz cz 0 dc 0.55 ac 1
 xcz cz 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
 

@@ -253,7 +253,19 @@ set deck [slurp $loop_deck]
 check deck_no_core {![regexp {spice/ota4\.spice} $deck]}
 check deck_fixture {[regexp -line {^\.include fixture\.sp$} $deck]}
 check deck_threads {[regexp -line {^set num_threads=1$} $deck]}
-check deck_rc {[regexp -line {^xrz za zb 0 sky130_fd_pr__res_high_po W=0.35 L=70$} [slurp $rc_deck]]}
+
+# Rz and Cz in the deck are sized as RZ and CZ of the stage 2 schematic.
+proc symbol_sizes {sch name keys} {
+    if {![regexp "\\{name=$name\n(\[^\}\]*)\\}" $sch -> body]} { return {} }
+    lmap key $keys { expr {[regexp -line "^$key=(\\S+)$" $body -> value] ? $value : "none"} }
+}
+set stage2 [slurp [file join $root xschem stage2.sch]]
+lassign [symbol_sizes $stage2 RZ {W L}] rz_w rz_l
+lassign [symbol_sizes $stage2 CZ {W L MF}] cz_w cz_l cz_mf
+check deck_rc_rz {[regexp -line "^xrz za zb 0 sky130_fd_pr__res_high_po W=$rz_w L=$rz_l\$" [slurp $rc_deck]]} \
+    "schematic RZ W=$rz_w L=$rz_l"
+check deck_rc_cz {[regexp -line "^xcz cz 0 sky130_fd_pr__cap_mim_m3_1 W=$cz_w L=$cz_l MF=$cz_mf\$" [slurp $rc_deck]]} \
+    "schematic CZ W=$cz_w L=$cz_l MF=$cz_mf"
 
 # A header that sets the input level keeps it.
 set level_header [file join [tmpdir] header_vin.spice]
