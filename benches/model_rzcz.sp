@@ -1,4 +1,4 @@
-* model_rzcz: Rz and Cz of the active zero block at the corner, sized as RZ and CZ of xschem/stage2.sch
+* model_rzcz: Rz and Cz of the active zero block, sized as RZ and CZ of xschem/stage2.sch
 * scripts/model.py writes model_run.sp in the run folder: the corner header.
 .include model_run.sp
 
