@@ -142,24 +142,31 @@ def check_sweep(freq, t):
 # are the logs of A, w3, wo, Q, wz1 and wp3, which keeps every term positive.
 
 TERMS = ("adc", "w3", "wo", "q", "wz1", "wp3")
+EVERY_TERM = np.ones(6, bool)
 
 
-def hs_log(p, s):
+def hs_log(p, s, active=EVERY_TERM):
     a, w3, wo, q, wz, wp = np.exp(p)
-    return (np.log(a) - np.log(1 + s / w3) - np.log(1 + s / (wo * q) + (s / wo) ** 2)
-            + np.log(1 + s / wz) - np.log(1 + s / wp))
+    value = np.log(a) - np.log(1 + s / w3) - np.log(1 + s / (wo * q) + (s / wo) ** 2)
+    if active[4]:
+        value = value + np.log(1 + s / wz)
+    if active[5]:
+        value = value - np.log(1 + s / wp)
+    return value
 
 
-def hs_jacobian(p, s):
+def hs_jacobian(p, s, active=EVERY_TERM):
     a, w3, wo, q, wz, wp = np.exp(p)
     quad = 1 + s / (wo * q) + (s / wo) ** 2
-    jac = np.empty((len(s), 6), complex)
+    jac = np.zeros((len(s), 6), complex)
     jac[:, 0] = 1.0
     jac[:, 1] = (s / w3) / (1 + s / w3)
     jac[:, 2] = (s / (wo * q) + 2 * (s / wo) ** 2) / quad
     jac[:, 3] = (s / (wo * q)) / quad
-    jac[:, 4] = -(s / wz) / (1 + s / wz)
-    jac[:, 5] = (s / wp) / (1 + s / wp)
+    if active[4]:
+        jac[:, 4] = -(s / wz) / (1 + s / wz)
+    if active[5]:
+        jac[:, 5] = (s / wp) / (1 + s / wp)
     return jac
 
 
@@ -176,21 +183,21 @@ def fit_band(freq, t):
     return past[0] + 1
 
 
-def levenberg_marquardt(p, s, target, lower, upper):
+def levenberg_marquardt(p, s, target, lower, upper, active=EVERY_TERM):
     """Bounded Levenberg-Marquardt on the log residual; returns (p, cost, converged)."""
     def cost_of(q):
-        r = hs_log(q, s) - target
+        r = hs_log(q, s, active) - target
         return float(np.sum(r.real ** 2 + r.imag ** 2)), r
 
     cost, r = cost_of(p)
     damping = 1e-3
     for _ in range(FIT_ITERATIONS):
-        jac = hs_jacobian(p, s)
+        jac = hs_jacobian(p, s, active)
         jr = np.vstack([jac.real, jac.imag])
         rr = np.concatenate([r.real, r.imag])
         grad = jr.T @ rr
         # Terms held at a bound that the gradient pushes further out stay frozen this step.
-        free = ~(((p <= lower) & (grad > 0)) | ((p >= upper) & (grad < 0)))
+        free = active & ~(((p <= lower) & (grad > 0)) | ((p >= upper) & (grad < 0)))
         while True:
             step = np.zeros(6)
             if free.any():
@@ -230,31 +237,50 @@ def fit_hs(freq, t):
     f180 = f[turn[0]] if len(turn) else f[-1]
 
     # Bounds keep the dominant pole a decade below every other term, to stop two terms trading
-    # roles. The starts are spread about the point where the phase passes -180 deg.
+    # roles.
     w = 2 * math.pi
     split = w * f3 * 10
     lower = np.log([a0 / 2, w * f[0], split, 0.05, split, split])
     upper = np.log([a0 * 2, split, w * f[-1] * 10, 50.0, w * f[-1] * 10, w * f[-1] * 10])
-    best = None
-    for fo, q, fz, fp in itertools.product((0.5, 1, 2), (0.5, 1, 2), (0.5, 2, 8), (1.5, 5, 20)):
-        start = np.log([a0, w * f3, w * fo * f180, q, w * fz * f180, w * fp * f180])
-        p, cost, converged = levenberg_marquardt(np.clip(start, lower, upper), s, target, lower, upper)
-        if converged and (best is None or cost < best[1]):
-            best = (p, cost)
-    if best is None:
-        raise BenchError("the H(s) fit did not converge from any start")
-    p, cost = best
+    # A zero or o3 pole that rides its upper bound lies above the band, where the sweep cannot
+    # place it, so it is dropped and the rest refitted rather than reported at the bound.
+    active = EVERY_TERM.copy()
+    while True:
+        p, cost = best_fit(s, target, lower, upper, active, (a0, w * f3, w * f180))
+        beyond = [i for i in (4, 5) if active[i] and p[i] >= upper[i]]
+        if not beyond:
+            break
+        active[beyond[0]] = False
+
     rms = math.sqrt(cost / len(f))
     if rms > FIT_RMS_MAX:
         raise BenchError(f"the H(s) fit misses the sweep: rms {rms:.3g} (ln|t| and rad) over "
                          f"{f[0]:.3g} to {f[-1]:.3g} Hz, more than {FIT_RMS_MAX:g}")
     a, w3, wo, q, wz, wp = np.exp(p)
-    on_bound = [name for name, x, lo, hi in zip(TERMS, p, lower, upper) if x <= lo or x >= hi]
+    on_bound = [name for name, x, lo, hi, used in zip(TERMS, p, lower, upper, active)
+                if used and (x <= lo or x >= hi)]
     return {
         "adc_db": 20.0 * math.log10(a), "f3db_hz": w3 / w, "fo_hz": wo / w, "q": q,
-        "fz1_hz": wz / w, "fp3_hz": wp / w, "rms": rms, "band_hz": (f[0], f[-1]),
-        "points": len(f), "on_bound": on_bound,
+        "fz1_hz": wz / w if active[4] else 0.0, "fp3_hz": wp / w if active[5] else 0.0,
+        "rms": rms, "band_hz": (f[0], f[-1]), "points": len(f), "on_bound": on_bound,
     }
+
+
+def best_fit(s, target, lower, upper, active, scales):
+    """The least cost over starts spread about the point where the phase passes -180 deg."""
+    a0, w3, w180 = scales
+    best = None
+    starts = itertools.product((0.5, 1, 2), (0.5, 1, 2), (0.5, 2, 8) if active[4] else (1,),
+                               (1.5, 5, 20) if active[5] else (1,))
+    for fo, q, fz, fp in starts:
+        start = np.log([a0, w3, fo * w180, q, fz * w180, fp * w180])
+        p, cost, converged = levenberg_marquardt(np.clip(start, lower, upper), s, target, lower, upper,
+                                                 active)
+        if converged and (best is None or cost < best[1]):
+            best = (p, cost)
+    if best is None:
+        raise BenchError("the H(s) fit did not converge from any start")
+    return best
 
 
 # ---- w_o against C_L -----------------------------------------------------------------------
@@ -434,10 +460,11 @@ def bench():
 
 def describe(cload, terms):
     lo, hi = terms["band_hz"]
+    zero = f"{terms['fz1_hz']:.5g} Hz" if terms["fz1_hz"] else "above the band"
+    pole = f"{terms['fp3_hz']:.5g} Hz" if terms["fp3_hz"] else "above the band"
     return (f"{cload}: adc {terms['adc_db']:.3f} dB, f3db {terms['f3db_hz']:.5g} Hz, "
-            f"fo {terms['fo_hz']:.5g} Hz, Q {terms['q']:.4g}, fz1 {terms['fz1_hz']:.5g} Hz, "
-            f"fp3 {terms['fp3_hz']:.5g} Hz; rms {terms['rms']:.3g} over {terms['points']} points, "
-            f"{lo:.3g} to {hi:.3g} Hz")
+            f"fo {terms['fo_hz']:.5g} Hz, Q {terms['q']:.4g}, fz1 {zero}, fp3 {pole}; "
+            f"rms {terms['rms']:.3g} over {terms['points']} points, {lo:.3g} to {hi:.3g} Hz")
 
 
 def print_figures(figures):

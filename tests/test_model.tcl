@@ -28,14 +28,18 @@ proc cdiv {a b} {
 
 # ---- Known loops -------------------------------------------------------------------------------
 
-# Terms: adc_db f3db_hz fo_hz q fz1_hz fp3_hz; optional sign (-1 flips t) and bump {fn q1 q2},
-# a resonance that the form cannot follow.
+# Terms: adc_db f3db_hz fo_hz q fz1_hz fp3_hz (0: no such term); optional sign (-1 flips t) and
+# bump {fn q1 q2}, a resonance that the form cannot follow.
 proc hs {terms f} {
     set a [expr {10.0 ** ([dict get $terms adc_db] / 20.0)}]
     set v [list $a 0.0]
-    set v [cmul $v [list 1.0 [expr {$f / [dict get $terms fz1_hz]}]]]
+    if {[dict get $terms fz1_hz] > 0} {
+        set v [cmul $v [list 1.0 [expr {$f / [dict get $terms fz1_hz]}]]]
+    }
     set v [cdiv $v [list 1.0 [expr {$f / [dict get $terms f3db_hz]}]]]
-    set v [cdiv $v [list 1.0 [expr {$f / [dict get $terms fp3_hz]}]]]
+    if {[dict get $terms fp3_hz] > 0} {
+        set v [cdiv $v [list 1.0 [expr {$f / [dict get $terms fp3_hz]}]]]
+    }
     set x [expr {$f / [dict get $terms fo_hz]}]
     set v [cdiv $v [list [expr {1.0 - $x * $x}] [expr {$x / [dict get $terms q]}]]]
     if {[dict exists $terms bump]} {
@@ -120,6 +124,13 @@ foreach {label terms} [list damped $damped peaked $peaked] {
     check fit_${label}_gbw {[dict exists $figures gbw_tr_mhz]
         && [near [dict get $figures gbw_tr_mhz] [expr {[exact_gbw $terms] * 1e-6}] 0.002]}
 }
+
+# No zero in the sweep: the fit drops the zero, which would ride its upper bound, prints it as
+# 0 and still finds every other term.
+set no_zero [dict replace $damped fz1_hz 0]
+set r [run python3 $model fit [write_loop no_zero.dat $no_zero]]
+check fit_no_zero_runs {[dict get $r rc] == 0} [dict get $r err]
+check_terms fit_no_zero [figures [dict get $r out]] $no_zero
 
 # A loop measured with the wrong sign, a shape the form cannot follow, no file
 set flipped [write_loop sign.dat [dict merge $damped {sign -1}]]
