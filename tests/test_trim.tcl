@@ -229,7 +229,11 @@ check confirm_own_measures {[llength [lsort -unique [regexp -all -inline {rest_v
 
 # Pins at logic 1 ramp with the supply; pins at 0 stay at 0.
 set deck [trim::confirm_deck title {} "* circuit" -5 1.62]
-check confirm_pins {[regexp {alter @vts\[pwl\] = \[ 0 0 2u 1.62 \]\nalter vt4 dc = 0\nalter vt3 dc = 0\nalter @vt2\[pwl\] = \[ 0 0 2u 1.62 \]\nalter vt1 dc = 0\nalter @vt0\[pwl\] = \[ 0 0 2u 1.62 \]\n} $deck]} $deck
+set pins [join {
+    {alter @vts[pwl] = [ 0 0 2u 1.62 ]} {alter vt4 dc = 0} {alter vt3 dc = 0}
+    {alter @vt2[pwl] = [ 0 0 2u 1.62 ]} {alter vt1 dc = 0} {alter @vt0[pwl] = [ 0 0 2u 1.62 ]}
+} \n]
+check confirm_pins {[string first $pins $deck] >= 0} $deck
 
 # The row reads the figure at rest, not the searched one: the fake's transient lands 0.3 mV
 # above its operating point at every level.
