@@ -28,14 +28,18 @@ proc cdiv {a b} {
 
 # ---- Known loops -------------------------------------------------------------------------------
 
-# Terms: adc_db f3db_hz fo_hz q fz1_hz fp3_hz; optional sign (-1 flips t) and bump {fn q1 q2},
-# a resonance that the form cannot follow.
+# Terms: adc_db f3db_hz fo_hz q fz1_hz fp3_hz (0: no such term); optional sign (-1 flips t) and
+# bump {fn q1 q2}, a resonance that the form cannot follow.
 proc hs {terms f} {
     set a [expr {10.0 ** ([dict get $terms adc_db] / 20.0)}]
     set v [list $a 0.0]
-    set v [cmul $v [list 1.0 [expr {$f / [dict get $terms fz1_hz]}]]]
+    if {[dict get $terms fz1_hz] > 0} {
+        set v [cmul $v [list 1.0 [expr {$f / [dict get $terms fz1_hz]}]]]
+    }
     set v [cdiv $v [list 1.0 [expr {$f / [dict get $terms f3db_hz]}]]]
-    set v [cdiv $v [list 1.0 [expr {$f / [dict get $terms fp3_hz]}]]]
+    if {[dict get $terms fp3_hz] > 0} {
+        set v [cdiv $v [list 1.0 [expr {$f / [dict get $terms fp3_hz]}]]]
+    }
     set x [expr {$f / [dict get $terms fo_hz]}]
     set v [cdiv $v [list [expr {1.0 - $x * $x}] [expr {$x / [dict get $terms q]}]]]
     if {[dict exists $terms bump]} {
@@ -120,6 +124,13 @@ foreach {label terms} [list damped $damped peaked $peaked] {
     check fit_${label}_gbw {[dict exists $figures gbw_tr_mhz]
         && [near [dict get $figures gbw_tr_mhz] [expr {[exact_gbw $terms] * 1e-6}] 0.002]}
 }
+
+# No zero in the sweep: the fit drops the zero, which would ride its upper bound, prints it as
+# 0 and still finds every other term.
+set no_zero [dict replace $damped fz1_hz 0]
+set r [run python3 $model fit [write_loop no_zero.dat $no_zero]]
+check fit_no_zero_runs {[dict get $r rc] == 0} [dict get $r err]
+check_terms fit_no_zero [figures [dict get $r out]] $no_zero
 
 # A loop measured with the wrong sign, a shape the form cannot follow, no file
 set flipped [write_loop sign.dat [dict merge $damped {sign -1}]]
@@ -233,18 +244,48 @@ check bench_fz1_rc {[near [dict get $figures fz1_khz] $fz1_rc 1e-5]}
 check bench_agrees {[dict get $figures gbw_err_pct] >= 0 && [dict get $figures gbw_err_pct] < 0.2}
 check bench_fo_400p {[near [dict get $figures fo_400p_khz] [expr {2.4e3 * sqrt(30)}] $tol]}
 
-# The decks: the header, the netlist and refbuf.spice first; the netlist's core in place of
-# spice/ota4.spice; the load set last; the input level set, since the header has none.
-set deck [slurp [file join $env(SIGNOFF_DIR) cload_400p loop.sp]]
-set includes [regexp -all -inline -line {^\.include (\S+)$} $deck]
+# The decks of benches/ run as they are; each run folder gets only model_run.sp, with the
+# header first, then the netlist, the load and the input level (the header has none).
+set run400 [file join $env(SIGNOFF_DIR) cload_400p]
+set loop_deck [file join $root benches model_loop.sp]
+set rc_deck [file join $root benches model_rzcz.sp]
+check deck_loop_ran {[string trim [slurp [file join $run400 ran.txt]]] eq $loop_deck}
+check deck_rc_ran {[string trim [slurp [file join $env(SIGNOFF_DIR) rzcz ran.txt]]] eq $rc_deck}
+check deck_none_written {[lsort [glob -tails -directory $run400 *.sp]] eq {model_run.sp}}
+set params [slurp [file join $run400 model_run.sp]]
+set includes [regexp -all -inline -line {^\.include (\S+)$} $params]
 check deck_order {[lindex $includes 1] eq $header && [lindex $includes 3] eq $netlist
-    && [lindex $includes 5] eq [file join $root spice refbuf.spice]}
+    && [llength $includes] == 4}
+check deck_load {[regexp {\.param cload=400p\n\.param vin=0\.9\n$} $params]}
+check deck_rc_header {[regexp -all -line {^\.include (\S+)$} \
+    [slurp [file join $env(SIGNOFF_DIR) rzcz model_run.sp]]] == 1}
+
+set deck [slurp $loop_deck]
 check deck_no_core {![regexp {spice/ota4\.spice} $deck]}
-check deck_fixture {[regexp -line "^\\.include [file join $root benches fixture.sp]\$" $deck]}
-check deck_load {[regexp {\.param cload=400p\n\.param vin=0\.9\n\.end\n$} $deck]}
+check deck_fixture {[regexp -line {^\.include fixture\.sp$} $deck]}
 check deck_threads {[regexp -line {^set num_threads=1$} $deck]}
-check deck_rc {[regexp -line {^xrz za zb 0 sky130_fd_pr__res_high_po W=0.35 L=70$} \
-    [slurp [file join $env(SIGNOFF_DIR) rzcz rzcz.sp]]]}
+
+# Rz and Cz in the deck are sized as RZ and CZ of the stage 2 schematic.
+proc symbol_sizes {sch name keys} {
+    if {![regexp "\\{name=$name\n(\[^\}\]*)\\}" $sch -> body]} { return {} }
+    lmap key $keys { expr {[regexp -line "^$key=(\\S+)$" $body -> value] ? $value : "none"} }
+}
+set stage2 [slurp [file join $root xschem stage2.sch]]
+lassign [symbol_sizes $stage2 RZ {W L}] rz_w rz_l
+lassign [symbol_sizes $stage2 CZ {W L MF}] cz_w cz_l cz_mf
+check deck_rc_rz {[regexp -line "^xrz za zb 0 sky130_fd_pr__res_high_po W=$rz_w L=$rz_l\$" [slurp $rc_deck]]} \
+    "schematic RZ W=$rz_w L=$rz_l"
+check deck_rc_cz {[regexp -line "^xcz cz 0 sky130_fd_pr__cap_mim_m3_1 W=$cz_w L=$cz_l MF=$cz_mf\$" [slurp $rc_deck]]} \
+    "schematic CZ W=$cz_w L=$cz_l MF=$cz_mf"
+
+# A header that sets the input level keeps it.
+set level_header [file join [tmpdir] header_vin.spice]
+spit $level_header "[slurp $header].param vin=0.7\n"
+set env(SIGNOFF_HEADER) $level_header
+check bench_header_vin {[dict get [bench] rc] == 0}
+set params [slurp [file join $env(SIGNOFF_DIR) cload_400p model_run.sp]]
+check deck_header_vin {[regexp {\.param cload=400p\n$} $params]} $params
+set env(SIGNOFF_HEADER) $header
 
 # A model 20 % low and 20 % high: testbenches that print a fixed answer
 proc fixed_tb {name answer} {
