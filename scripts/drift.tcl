@@ -176,7 +176,7 @@ lappend lines {The trim is set once, at test, at 27 C. The offset that it cancel
 threshold mismatch in the input pair and its load, while the trim DAC's units run in weak\
 inversion, where the offset moved by one code scales with absolute temperature (one LSB is\
 about 0.39 mV at 27 C). A trimmed sample therefore moves away from zero at the temperature\
-ends, and we expect the samples with the largest codes to move most. This record gives the\
+ends, and the samples with the largest codes should move most. This record gives the\
 trimmed offset of the trim bench's 30 mismatch samples at -40 and 85 C.}
 lappend lines ""
 lappend lines "## How it was run" ""

@@ -37,7 +37,7 @@ run outside CI.
 
 ## Results
 
-We sign off two configurations with `signoff run`: `signoff/refbuf.toml` (the whole buffer over
+Two configurations are signed off with `signoff run`: `signoff/refbuf.toml` (the whole buffer over
 the five corners and mismatch) and `signoff/ota4.toml` (the drawn core, with DRC, LVS and its
 own loop row). The table between the two marker lines is written by `make results`
 (`scripts/results.tcl`) from their reports in `build/signoff/*/report.json`, and `make test`

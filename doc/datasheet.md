@@ -161,6 +161,7 @@ figures at each corner are in the README's results table.
   It is bounded by the loop gain at 100 kHz.
 - The sink device MN of the output stage is nearly cut off during a rising 10 mV edge into
   12 nF (project row ab_floor_n, floor bench, sch). The edge still settles within the limit.
-- The crossing corner fast and hot at the low supply, which CI does not run, misses several
-  rows, among them the DC gain, the phase margin at 12 nF and the closed-loop peaking
-  ([crossings.md](crossings.md)).
+- At the crossing corners, which CI does not run, three rows fall just short: the stage-1
+  tail margin (0.147 V against 0.15 V at fs, -40 C, 1.62 V), the bias cascode margin
+  (0.135 V at sf, -40 C, 1.62 V, high passives) and the idle output current (121.8 uA against
+  the 120 uA top of its window at sf, -40 C) ([crossings.md](crossings.md)).

@@ -26,7 +26,7 @@ It then draws the two pictures in this folder.
 ![ota4 as drawn](ota4_layout.png)
 
 The picture is the drawn layout itself, written by `layout/png.py` during `make layout`.
-From left to right we have the trim array, stage 1, stages 2 and 3 with MN under the end of
+From left to right lie the trim array, stage 1, stages 2 and 3 with MN under the end of
 stage 3, stage 4 with the out trunk and the supply pins, and Cm. The core measures about
 375 um by 65 um.
 
@@ -65,13 +65,14 @@ the pair's pattern for M3 and M4.
 On the spines, inp and inn each sit between two vss shields. The couplings below come from
 `make coupling`, which extracts the GDS with capacitance only, as sign-off does. The large
 o1-inp and d1-inn terms are each half's own drain-to-gate fringe and mirror each other. The
-cross terms, and ib1's two terms, are equal within 0.1 fF. o1 has no coupling to the trim's
+cross terms, and ib1's two terms, are equal within 0.1 fF (`make coupling` on this tree,
+2026-12-25). o1 has no coupling to the trim's
 reference gates.
 
 | from | to inp (fF) | to inn (fF) | to ibt (fF) | to pd (fF) |
 |---|---|---|---|---|
-| o1 | 7.32 | 1.49 | 0.00 | 0.00 |
-| d1 | 1.41 | 7.05 | | |
+| o1 | 5.97 | 1.56 | 0.00 | 0.00 |
+| d1 | 1.51 | 5.73 | | |
 | ib1 | 1.07 | 0.99 | | |
 
 The trim's N array has 11 rows and its P array 7, each row of 14 unit positions with a dummy
@@ -116,36 +117,39 @@ drains and its band and well under 0.1 ohm for Mf.
 
 The loop benches of `signoff/refbuf.toml` run on this extracted core in place of the
 schematic. The table gives the worst value of each row over its loads and levels at each
-corner, from `signoff sim signoff/refbuf.toml loop` and `loopl`, once with `--schematic` and
-once on the extracted core (capacitance only). Note that the schematic runs leave out the
-core's estimated wire loads, because a drawn block loses them, so the difference between the
-two columns is what the drawing adds.
+corner, from `signoff sim signoff/refbuf.toml loop` and `loopl` on this tree (2026-12-25),
+once with `--schematic` and once on the extracted core (capacitance only). Note that the
+schematic runs leave out the core's estimated wire loads, because a drawn block loses them,
+so the difference between the two columns is what the drawing adds.
 
 | corner | gm_range, sch (dB) | gm_range, ext (dB) | pm_12n, sch (deg) | pm_12n, ext (deg) | loc_gm, sch (dB) | loc_gm, ext (dB) | loc_pm, sch (deg) | loc_pm, ext (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 16.59 | 12.68 | 64.8 | 63.0 | 13.79 | 12.37 | 40.2 | 41.7 |
-| ss_cold | 17.79 | 13.94 | 70.6 | 69.8 | 10.71 | 9.08 | 46.9 | 47.7 |
-| ss_hot | 18.61 | 14.66 | 65.8 | 64.9 | 12.88 | 11.40 | 44.6 | 45.6 |
-| ff_cold | 15.00 | 11.18 | 64.5 | 61.7 | 14.22 | 12.82 | 36.4 | 38.1 |
-| ff_hot | 16.30 | 12.51 | 57.4 | 54.8 | 16.94 | 15.74 | 36.5 | 38.4 |
+| tt | 17.15 | 13.12 | 65.7 | 64.0 | 13.78 | 12.36 | 40.2 | 41.7 |
+| ss_cold | 18.41 | 14.47 | 71.4 | 70.7 | 10.70 | 9.06 | 46.9 | 47.7 |
+| ss_hot | 19.17 | 15.09 | 66.5 | 65.7 | 12.87 | 11.39 | 44.6 | 45.6 |
+| ff_cold | 15.59 | 11.69 | 65.7 | 63.1 | 14.21 | 12.80 | 36.4 | 38.1 |
+| ff_hot | 16.83 | 12.94 | 58.2 | 55.9 | 16.93 | 15.72 | 36.5 | 38.4 |
 
 The limits are 10 dB for gm_range, 45 deg for pm_12n, 6 dB for loc_gm and 30 deg for loc_pm.
 The drawing costs about 4 dB of gain margin at 12 nF and 1.5 dB of the local loop's gain
-margin at every corner. The closest row is gm_range at ff_cold, 1.2 dB above its limit.
+margin at every corner. The closest row is gm_range at ff_cold, 1.69 dB above its limit, short
+of the 2 dB aimed for.
 
 Almost all of that loss comes from one node, o3, the small gate node of MN. The extraction
-puts 9.7 fF of wire and fringe capacitance on it, against 2.6 fF for C3 itself. We reran the
-ff_cold loop at 12 nF and 1.1 V on the extracted netlist with only o3's capacitors deleted,
-and it gives 15.1 dB, the schematic's 15.0 dB. MN therefore sits next to C3 under the end of
-stage 3, and o3 has the lowest track of the channel. The 9.7 fF divide as follows.
+puts 9.7 fF of wire and fringe capacitance on it, against 2.6 fF for C3 itself. The ff_cold
+loop deck at 12 nF and 1.1 V (the extracted run's own run.sp and cells.spice, rerun by hand
+with its .spiceinit) gives 15.68 dB with only o3's five capacitors deleted, against 15.59 dB
+on the schematic and 11.69 dB as extracted. MN therefore sits next to C3 under the end of
+stage 3, and o3 has the lowest track of the channel. The 9.7 fF divide as follows, each row
+with that one capacitor deleted from the same deck.
 
-| o3 to | capacitance (fF) | gm_range at ff_cold without it (dB) |
+| o3 to | capacitance (fF) | gm_range at ff_cold, 12 nF, 1.1 V without it (dB) |
 |---|---|---|
-| vss | 4.2 | 12.04 |
-| ibr | 2.1 | 12.91 |
-| vdd | 2.1 | 11.59 |
-| n3 | 0.7 | |
-| out | 0.6 | 11.29 |
+| vss | 4.20 | 12.56 |
+| ibr | 2.12 | 13.43 |
+| vdd | 2.06 | 12.11 |
+| n3 | 0.74 | 11.98 |
+| out | 0.57 | 11.80 |
 
 The coupling to ibr is M3P's own drain-to-gate fringe. It costs more than its size alone
 would, probably because ibr is M3P's gate, so the coupling feeds o3 back into M3P.
