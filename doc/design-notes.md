@@ -216,7 +216,10 @@ the leaves with the sizes named in the entry).
    above the crossing; Cm at six 28.5 um units (9.9 pF), which lowers the GBW by 10 %. On the
    extracted core the loop reads at least 11.6 dB at 12 nF (ff_cold), the local loop at least
    9.1 dB and 38 deg at 400 pF, and gbw_12n 0.65 MHz at ss_hot (loop and loopl benches,
-   extracted, five corners).
+   extracted, five corners). gm_range at ff_cold, 11.69 dB, is 1.69 dB above its limit and
+   short of the 2 dB aimed for; M3P's drain-to-gate fringe onto o3 (2.1 fF) alone costs
+   1.7 dB there (doc/layout.md). Stage 4's drive is reworked with the class-AB floor, which
+   redraws o3.
 
 23. **The PMOS bias reference could not hold its margin at ff_hot (fixed).** MP1C, the
    cascode under the PMOS reference diode, kept 0.054 V at ff_hot. In a reference branch
