@@ -1,9 +1,10 @@
 Design review: findings and where they stand
 ============================================
 
-Each finding of the plan's review (R1 to R11), the two cases that held for the plan, and
-the findings of the first landing (V1 to V8) and of revision 2 (W1 to W4) has one line
-below, with the run or test that answers it and its result now. The figures of the signed-off
+Each finding of the plan's review (R1 to R11), the two cases that held for the plan, the
+findings of the first landing (V1 to V8), of revision 2 (W1 to W4) and of the review of the
+drawn core and the crossings (X1 to X13), and of the fresh review of the bias cell's change at
+ff_hot (B1 to B3), has one line below, with the run or test that answers it and its result now. The figures of the signed-off
 rows are in the results table of README.md, written by ``make results`` from the last
 ``signoff run``, and a line here names the row rather than repeating its figure. Other runs are
 ``signoff sim signoff/refbuf.toml BENCH --corner C`` on this tree. "ext" is a figure from the
@@ -68,13 +69,15 @@ H(s) fitted to the extracted core at that corner, and the model simulated in Ica
      - Stacked cascodes collapse at ss_cold; the iref pin sits too high.
      - bias block bench (sch, rows iref_headroom, bias_margin); iref fed through a PMOS mirror
        in every bench (benches/fixture_iref.sp)
-     - iref_headroom met. bias_margin is missed at ff_hot, where MP1C keeps 0.057 V (bias,
-       sch, ff_hot), as at the crossing of the same conditions (doc/crossings.md).
+     - iref_headroom and bias_margin met at the five corners, least 0.189 V at ff_hot (bias,
+       sch), since MP1C was removed (design notes, item 23). The crossing sf_cold_phigh keeps
+       0.135 V and is listed (doc/crossings.md, B1).
    * - R10
      - Stage-1 margins at ss_cold with N-P skew.
      - stage1 block bench (sch, row stage1_margin); sf and fs crossings
-     - stage1_margin met, least at ss_cold (the tail, vin 0.7 V); crossings in
-       doc/crossings.md
+     - stage1_margin met, least at ss_cold (the tail, vin 0.7 V). The crossing fs_cold_lo keeps
+       0.147 V (stage1, sch) and is listed with the two pair sizes tried (design notes, item
+       24; doc/crossings.md).
    * - R11
      - CI time.
      - the CI log and the run folders (table below)
@@ -156,6 +159,105 @@ H(s) fitted to the extracted core at that corner, and the model simulated in Ica
        Rz and Cz (hs_fz1) and from the fit (fz1_fit_khz, 1.6 to 5.0 MHz, model bench, first
        four corners): the fitted zero is not the Rz Cz zero, which lies above the fitted
        band. model_gbw met.
+   * - X1
+     - ff, 85 C, 1.62 V, low passives lost gain and phase (pm_12n 40.8 deg, adc 85.5 dB,
+       cl_peak 3.17 dB) and MP1C's margin (0.057 V).
+     - the lock's ff_hot copied into signoff/; every row at ff_hot on the extracted core
+       (``signoff run signoff/refbuf.toml``); bias and stage1 at ff_hot (sch); operating
+       points stage by stage (design notes, items 21 and 23); the model bench at ff_hot
+     - every binding row met at ff_hot (results table). The loss was stage 3's M3C gds and
+       MN's gds and gm at L=0.15 (design notes, item 21). At ff_hot the extracted loop keeps
+       pm_12n 55.9 deg and gm_range 12.94 dB, the local loop 38.4 deg (loop and loopl, ext,
+       doc/layout.md). The model fits at all five corners (row model_gbw). Against the
+       margins aimed for (3 deg and 2 dB above each stability limit), gm_range at ff_cold
+       reads 11.69 dB, 1.69 dB above its limit (design notes, item 22).
+   * - X2
+     - Minimum-width supply straps with the pins far from the output stage.
+     - the strap table in doc/layout.md; DRC and LVS (``signoff run signoff/ota4.toml``)
+     - vdd and vss on wide m4 straps, pins beside the output stage, Mf and MN on their own
+       straps joined at the pins; every strap's drop at 1 mA peak is under 0.5 mV (table).
+   * - X3
+     - The 1 mA output path ran through single cuts and 0.3 um tracks.
+     - the strap table in doc/layout.md (cuts and width against the tech LEF's limits)
+     - each via array between a device band and its pin carries 1.7 mA or more, and each
+       drain column of MN three via1 and two via2 cuts (0.87 and 0.96 mA against its 0.5 mA
+       share of the peak); MN's middle column keeps 45 % of margin at 1.2 mA (doc/layout.md).
+   * - X4
+     - MN and Mf in single tap rings.
+     - DRC and LVS (ota4); the layout picture
+     - MN and Mf each in a double ring (p-tap and n-well ring round MN, n-tap and p-tap ring
+       round Mf); DRC zero, LVS match (ota4 SIGNOFF PASS).
+   * - X5
+     - Cm's bottom plate was o1, over the trim's reference gates.
+     - ``make coupling`` (extracted coupling); bigstep's offset at rest after each edge
+       (err_rise_mv, err_fall_mv)
+     - o1 on Cm's top plate over out's m3 sheet: o1 to ibt 0.000 fF and to pd 0.000 fF
+       (make coupling, 2026-12-25). After the 0.7-1.1-0.7 V step the offset at rest is
+       0.1301 mV at 1.1 V and 0.1757 mV at 0.7 V at both loads, whose o1 swings differ
+       (bigstep, tt, ext).
+   * - X6
+     - Rz drawn as seven stripes, 76.4 kOhm against the schematic's 70.6 kOhm.
+     - ``make coupling``: layout/rz.sp simulates the drawn stripe against the schematic's at
+       tt and fails beyond 1 %
+     - one stripe of W=0.35 L=50 with a dummy at each side: 50710.4 Ohm drawn and in the
+       schematic, 0 %.
+   * - X7
+     - The pair's middle fingers far from taps; o1 and d1 coupled unequally to inp and inn.
+     - ``make coupling`` (couplings to inp and inn); DRC
+     - tap strips between the pair and tail rows (no pair finger more than about 6.5 um from a
+       tap). o1-inp 5.97 fF and d1-inn 5.73 fF (each half's own drain-to-gate fringe), the
+       cross terms 1.56 and 1.51 fF, ib1 1.07 and 0.99 fF (doc/layout.md).
+   * - X8
+     - layout/ota4.tcl was 1,074 lines with a router and a helper library.
+     - reading; DRC and LVS
+     - layout/ota4.tcl is 223 lines and sources one script a stage (stage1 112, stage23 144,
+       stage4 96, trim 177 lines; 752 in all). No router: every net is an explicit wire at a
+       fixed coordinate. Sizes are read from build/netlist/ (an xschem edit reaches the
+       layout, and the trim's unit counts are checked against the netlist).
+   * - X9
+     - A pair row drawn A A B B passed LVS.
+     - the centroid check in layout/ota4.tcl; the fault pair_fingers_swapped in
+       signoff/ota4.toml; the LVS fault stays
+     - both faults caught (ota4 signoff run).
+   * - X10
+     - out_of_reach listed sentences, so both rows stood in error.
+     - ``signoff run signoff/refbuf.toml``
+     - each attempt is a file in doc/attempts/; ab_floor_n and trim_step_seeds stand open, not
+       in error.
+   * - X11
+     - Figures disagreed between documents; closed design notes read as open.
+     - reading; ``make results`` (scripts/results.tcl, tests/test_results.tcl)
+     - the README's results table is written by ``make results`` from the reports of the last
+       ``signoff run``, and the datasheet and this table point to it. Design notes 2, 8, 10
+       and 11 are marked closed.
+   * - X12
+     - The model bench rewrote loop.sp by pattern; CI assumed NumPy.
+     - reading; .ci/run with an empty HOME
+     - the model bench simulates plain decks (benches/model_loop.sp, benches/model_rzcz.sp).
+       .ci/run checks NumPy and tcllib's json and csv and installs Debian's python3-numpy
+       and tcllib when they are missing.
+   * - X13
+     - The trimmed offset was never seen at rest in a transient.
+     - trim at every corner with 30 samples; tests/test_trim.tcl (tests/cases/trim_confirm.log)
+     - the search confirms its chosen code with one transient after a supply ramp, read at
+       rest, and prints vos_abs_mv (the row's figure) beside vos_search_mv.
+   * - B1
+     - Removing MP1C changes the bias margin at the crossings.
+     - bias at sf, -40 C, 1.62 V, high passives (sch), before and after the change
+     - bias_margin 0.1347 V after against 0.1322 V before: listed at the crossing
+       sf_cold_phigh (doc/crossings.md); low severity.
+   * - B2
+     - The bias change moves every mismatch sample, so the offset rows shift.
+     - offset and trim with 30 samples (ext), before and after the change
+     - the draws follow the netlist's device order, so every sample moved: in the review's
+       runs offset_raw's worst went from -2.70 to -3.26 mV and offset_trim's worst from 0.222
+       to 0.234 mV, and fast_start read 0.536 mV at ss_cold; all within their limits (the
+       signed-off figures are in the results table).
+   * - B3
+     - ib1 falls with the new branch, which moves the GBW and the mirror spread.
+     - loop (ext) and bias (sch) at the five corners, before and after the change
+     - in the review's runs ib1 fell by 0.3 to 1.4 %, the GBW by 0.4 to 1.3 %, and the
+       mirror spread at tt rose from 0.96 to 1.12 %; gbw_12n met (results table).
 
 CI times
 --------
