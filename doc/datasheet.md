@@ -56,8 +56,9 @@ core with estimated wire loads.
 | ss_cold | ss | 1.62 | -40 | high |
 | ss_hot | ss | 1.62 | 85 | high |
 | ff_cold | ff | 1.98 | -40 | low |
+| ff_hot | ff | 1.62 | 85 | low |
 
-The fifth corner, ff_hot, is ff at 1.62 V and 85 C with low passives. Typical is tt.
+Typical is tt.
 
 | parameter | conditions | unit | limit | bench | level | row |
 |---|---|---|---|---|---|---|
@@ -113,26 +114,26 @@ checks that the copy gives the same span and step.
 ![Loop gain and phase at 400 pF and 12 nF](loop_tt.png)
 
 Loop gain at 1.1 V, where the phase margin at 12 nF is least (loop, tt, ext). At 12 nF the
-loop crosses at 0.898 MHz with 52.0 deg of phase margin, and at 400 pF the gain margin is
-22.0 dB. The phases of the two loads part above about 100 kHz and the magnitudes only near
+loop crosses at 0.870 MHz with 64.0 deg of phase margin, and at 400 pF the gain margin is
+24.1 dB. The phases of the two loads part above about 100 kHz and the magnitudes only near
 the crossing.
 
 ![Settling of a 10 mV step at 400 pF and 12 nF](settle_tt.png)
 
 A 10 mV step at 0.7 V and back (settle, tt, ext). The lower plot is the error after the
-rising edge, against the 10 uV band. The output settles in 1.13 us at 400 pF and in 2.70 us at
-12 nF. At 12 nF the rising edge rises at a nearly constant rate and overshoots by 6.8 mV before
+rising edge, against the 10 uV band. The output settles in 1.28 us at 400 pF and in 2.60 us at
+12 nF. At 12 nF the rising edge rises at a nearly constant rate and overshoots by 6.4 mV before
 it settles.
 
 ![Step from 0.7 V to 1.1 V and back](bigstep_tt.png)
 
 A step across the output range (bigstep, tt, ext). The output settles to within 1 mV in
-1.71 us at 400 pF and 4.82 us at 12 nF, the worse edge in each case, and at 12 nF the rise
-overshoots to 1.228 V. The ripple left at rest is 0.019 uV or less.
+1.73 us at 400 pF and 5.07 us at 12 nF, the worse edge in each case, and at 12 nF the rise
+overshoots to 1.229 V. The ripple left at rest is 0.016 uV or less.
 
 ![Offset against trim code](trim_tt.png)
 
-Offset against trim code at 0.9 V with no mismatch (trimdac, tt, ext). The span is 12.11 mV
+Offset against trim code at 0.9 V with no mismatch (trimdac, tt, ext). The span is 12.10 mV
 (the smaller of the two directions) and the largest step between neighbouring codes is
 0.398 mV. Over 30 mismatch samples the largest step grows past 0.4 mV and misses the
 project's row trim_step_seeds, while the trimmed offset still holds.
@@ -140,9 +141,10 @@ project's row trim_step_seeds, while the trimmed offset still holds.
 ![Offset before and after trim over 30 samples](offset_tt.png)
 
 Offset over 30 mismatch samples (offset and trim, tt, ext). Before trim the samples lie
-between -3.13 mV and +2.16 mV (code 0, 0.9 V). After trim the worst |offset| over 0.7, 0.9
-and 1.1 V lies between 0.006 mV and 0.242 mV. The trim is set at 27 C, and at the temperature
-ends the same samples reach 0.516 mV (-40 C) and 0.488 mV (85 C), as [offset_drift.md](offset_drift.md) records.
+between -2.83 mV and +1.67 mV (code 0, 0.9 V). After trim the worst |offset| over 0.7, 0.9
+and 1.1 V lies between 0.020 mV and 0.251 mV. The trim is set at 27 C; at -40 C five of the
+samples leave the 0.4 mV bound (worst 0.656 mV) and at 85 C none does (worst 0.396 mV), as
+[offset_drift.md](offset_drift.md) records.
 
 ![Core layout](ota4_layout.png)
 
