@@ -16,9 +16,10 @@ rl lx 0 0.05
 
 .control
 save v(inp) v(out)
-* The 5 ns ceiling is a fortieth of the period of the fastest loop at 12 nF (the local one,
-* below 5 MHz), and keeps the 120 runs of the offset row short.
-tran 5n 25u 0 5n uic
+* The 10 ns ceiling is a fortieth of the period of the fastest loop at 12 nF (the local one,
+* at most 2.52 MHz over the five corners: loopl, extracted), and keeps the 150 runs of the
+* offset rows short; at 5 ns vos_mv agreed to 1e-6 mV (ss_cold sample 7, ff_hot sample 3).
+tran 10n 25u 0 10n uic
 
 * mean and spread over the last 5 us
 let vos = v(out) - v(inp)

@@ -239,8 +239,10 @@ H(s) fitted to the extracted core at that corner, and the model simulated in Ica
    * - X13
      - The trimmed offset was never seen at rest in a transient.
      - trim at every corner with 30 samples; tests/test_trim.tcl (tests/cases/trim_confirm.log)
-     - the search confirms its chosen code with one transient after a supply ramp, read at
-       rest, and prints vos_abs_mv (the row's figure) beside vos_search_mv.
+     - the search confirms its chosen code with one transient from a dead supply that steps
+       inp through 0.7, 0.9 and 1.1 V, read at rest over the last 5 us of each level (step
+       ceiling 10 ns, a fortieth of the local loop's period at 12 nF), and prints vos_abs_mv
+       (the row's figure) beside vos_search_mv. A level that still moves by 10 uV fails.
    * - B1
      - Removing MP1C changes the bias margin at the crossings.
      - bias at sf, -40 C, 1.62 V, high passives (sch), before and after the change

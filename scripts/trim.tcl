@@ -11,11 +11,13 @@
 namespace eval trim {
     variable levels {0.7 0.9 1.1}
 
-    # Confirmation at rest
-    variable ramp 2u
-    variable stop 25u
-    variable rest_from 20u
-    variable ceiling 5n
+    # Confirmation at rest: one transient from a dead supply (ramp in us), the first level
+    # held to first_us and each later one for dwell_us, each read over its last rest_us
+    variable ramp_us 2
+    variable first_us 20
+    variable dwell_us 15
+    variable rest_us 5
+    variable ceiling 10n
     # A level whose vos moves by more than 10 uV over the window (a fortieth of the 0.4 mV
     # bar) has not come to rest, and its reading fails the bench.
     variable rest_pp_max 10e-6
@@ -128,13 +130,15 @@ proc trim::simulate {title includes circuit vdd sim codes} {
     return $table
 }
 
-# The chosen code confirmed at rest: at each level a transient from a dead supply, vdd and
-# the trim pins at logic 1 ramped together, and vos averaged over the last 5 us.
+# The chosen code confirmed at rest: one transient from a dead supply, vdd and the trim pins
+# at logic 1 ramped together, inp stepped through the levels in 10 ns edges, and vos averaged
+# over the last rest_us of each level.
 proc trim::confirm_deck {title includes fixture k vdd} {
     variable levels
-    variable ramp
-    variable stop
-    variable rest_from
+    variable ramp_us
+    variable first_us
+    variable dwell_us
+    variable rest_us
     variable ceiling
     set lines [list $title]
     foreach path $includes { lappend lines ".include $path" }
@@ -142,24 +146,38 @@ proc trim::confirm_deck {title includes fixture k vdd} {
     lappend lines "* The buffer oscillates with no load, so the transient carries the 12 nF end of the range."
     lappend lines "cl out lx 12n" "rl lx 0 0.05"
     lappend lines .control "set num_threads=1" "save v(inp) v(out)"
-    lappend lines "alter @vdd\[pwl\] = \[ 0 0 $ramp $vdd \]"
+    lappend lines "alter @vdd\[pwl\] = \[ 0 0 ${ramp_us}u $vdd \]"
     foreach {source v} [pins $k $vdd] {
         if {$v == 0} {
             lappend lines "alter $source dc = 0"
         } else {
-            lappend lines "alter @$source\[pwl\] = \[ 0 0 $ramp $v \]"
+            lappend lines "alter @$source\[pwl\] = \[ 0 0 ${ramp_us}u $v \]"
         }
     }
-    # The 5 ns ceiling is a fortieth of the period of the fastest loop at 12 nF (the local
-    # one, below 5 MHz). Each level has its own measure names, because a failed measure would
-    # otherwise hand on the previous level's value.
-    set i 0
+    # Level i ends at first_us + (i - 1) dwell_us; the next one starts 10 ns later.
+    set pwl [list 0 [lindex $levels 0]]
+    set ends {}
+    set end $first_us
     foreach level $levels {
+        if {[llength $ends]} { lappend pwl [format %gu [expr {[lindex $ends end] + 0.01}]] $level }
+        lappend ends $end
+        lappend pwl [format %gu $end] $level
+        set end [expr {$end + $dwell_us}]
+    }
+    # The 10 ns ceiling is a fortieth of the period of the fastest loop at 12 nF (the local
+    # one, at most 2.52 MHz over the five corners: loopl, extracted); at 5 ns the readings
+    # at rest agreed to 0.03 uV (tt, sample 1). Each level has its own measure names,
+    # because a failed measure would otherwise hand on the previous level's value.
+    lappend lines "alter @vinp\[pwl\] = \[ $pwl \]"
+    lappend lines "tran $ceiling [format %gu [lindex $ends end]] 0 $ceiling uic" "let vos = v(out) - v(inp)"
+    set i 0
+    foreach level $levels end $ends {
         incr i
-        lappend lines "alter vinp dc = $level" "tran $ceiling $stop 0 $ceiling uic" \
-            "let vos = v(out) - v(inp)" \
-            "meas tran rest_vos$i avg vos from=$rest_from to=$stop" \
-            "meas tran rest_pp$i pp vos from=$rest_from to=$stop" \
+        set from [format %gu [expr {$end - $rest_us}]]
+        set to [format %gu $end]
+        lappend lines \
+            "meas tran rest_vos$i avg vos from=$from to=$to" \
+            "meas tran rest_pp$i pp vos from=$from to=$to" \
             "echo \"TRIMREST $level $k \$&rest_vos$i \$&rest_pp$i\""
     }
     lappend lines .endc .end

@@ -221,10 +221,15 @@ foreach {name include} [list \
 check confirm_fixture {[string first [slurp $env(TRIM_FIXTURE)] $deck] >= 0}
 check confirm_load {[regexp -line {^cl out lx 12n$} $deck] && [regexp -line {^rl lx 0 0.05$} $deck]}
 check confirm_no_op {![regexp -line {^op$} $deck]}
-check confirm_three_transients {[llength [regexp -all -inline -line {^tran 5n 25u 0 5n uic$} $deck]] == 3}
+check confirm_one_transient {[llength [regexp -all -inline -line {^tran } $deck]] == 1
+    && [regexp -line {^tran 10n 50u 0 10n uic$} $deck]}
 check confirm_supply_ramp {[regexp -line {^alter @vdd\[pwl\] = \[ 0 0 2u 1.8 \]$} $deck]}
-check confirm_levels {[regexp -all -inline -line {^alter vinp dc = \S+$} $deck]
-    eq {{alter vinp dc = 0.7} {alter vinp dc = 0.9} {alter vinp dc = 1.1}}}
+check confirm_levels {[regexp -line \
+    {^alter @vinp\[pwl\] = \[ 0 0.7 20u 0.7 20.01u 0.9 35u 0.9 35.01u 1.1 50u 1.1 \]$} $deck]
+    && ![regexp -line {^alter vinp dc} $deck]}
+check confirm_windows {[regexp -all -inline -line {^meas tran rest_vos\d avg vos from=\S+ to=\S+$} $deck]
+    eq [list {meas tran rest_vos1 avg vos from=15u to=20u} {meas tran rest_vos2 avg vos from=30u to=35u} \
+        {meas tran rest_vos3 avg vos from=45u to=50u}]}
 check confirm_own_measures {[llength [lsort -unique [regexp -all -inline {rest_vos\d} $deck]]] == 3}
 
 # Pins at logic 1 ramp with the supply; pins at 0 stay at 0.
@@ -279,7 +284,7 @@ unset env(FAKE_MODE)
 # ngspice's own output of a confirmation (tests/cases/trim_confirm.log)
 set rest [trim::parse_rest [slurp [file join $root tests cases trim_confirm.log]]]
 check parse_rest_levels {[lsort [dict keys $rest]] eq {0.7 0.9 1.1}}
-check parse_rest_value {[near [lindex [dict get $rest 0.9] 0] -1.8359e-4 1e-8]} [dict get $rest 0.9]
+check parse_rest_value {[near [lindex [dict get $rest 0.9] 0] -2.79342e-5 1e-10]} [dict get $rest 0.9]
 check_fails parse_rest_missing { trim::parse_rest "TRIMREST 0.7 -4 -2.5e-4 1e-10\nTRIMREST 1.1 -4 -1.2e-4 1e-10\n" }
 check_fails parse_rest_one_number { trim::parse_rest "TRIMREST 0.7 -4 -2.5e-4\nTRIMREST 0.9 -4 1e-4 0\nTRIMREST 1.1 -4 1e-4 0\n" }
 

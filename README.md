@@ -108,8 +108,10 @@ xschem, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), tclsh and
 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`. It judges two configurations: `signoff/ota4.toml` (the drawn core: DRC,
-LVS, extraction, its own loop bench and a planted layout fault) and `signoff/refbuf.toml`
-(the whole buffer over the corners and mismatch).
+LVS, extraction, its own loop bench, and two planted layout faults: the pair's A sources
+left floating, which LVS catches, and two pair fingers swapped, which the centroid check
+catches) and `signoff/refbuf.toml` (the whole buffer over the corners and mismatch, with two
+planted circuit faults).
 
     make sim      # one bench at one corner (B=bench C=corner; default settle at tt)
     make test     # the whole check: netlists, layout, script tests, signoff run, pending list
