@@ -22,4 +22,4 @@ Schematic core, 30 mismatch samples with signoff's fixed seeds, 0.9 V.
 | largest step between neighbouring codes | 0.398 mV | 0.415 to 0.657 mV (sample 29 worst) |
 | span | 12.10 mV | 11.34 to 12.83 mV |
 
-30 of 30 samples exceed 0.4 mV. The extracted core in CI reads 0.430 to 0.631 mV.
+30 of 30 samples exceed 0.4 mV. The extracted core in CI read 0.430 to 0.631 mV at the time of this attempt.
