@@ -170,7 +170,7 @@ the leaves with the sizes named in the entry).
    the specification bounds, and it holds for every sample (offset_trim). Attempts recorded
    (trimdac, 30 samples at tt, schematic core, scratch copies of trim.sch with every unit
    and reference resized):
-   - W=0.5 L=8 (the design): largest step 0.408 to 0.630 mV;
+   - W=0.5 L=8 (the design): largest step 0.415 to 0.657 mV;
    - W=1 L=16 (four times the area): 0.398 to 0.544 mV, and 0.403 mV without mismatch;
    - W=2 L=16 (eight times): 0.398 to 0.531 mV, and 0.406 mV without mismatch.
    Eight times the area took only 0.1 mV off the worst step, so the units are not the only
