@@ -169,13 +169,20 @@ foreach level {0.7 0.9 1.1} name {vos07_mv vos09_mv vos11_mv} {
 }
 check e2e_raw {[near [dict get $f vos_raw_mv] 5.0 1e-4]} "vos_raw_mv [dict get $f vos_raw_mv]"
 
-set deck [slurp [file join $tmp run trim1.sp]]
-foreach {name include} [list \
-        header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
-        refbuf [file join $root spice refbuf.spice]] {
-    check deck_includes_$name {[string first ".include $include\n" $deck] >= 0} "no .include $include"
+# A deck of the search holds signoff's header and netlist, the buffer and the fixture.
+proc check_deck_sources {prefix deck} {
+    global env root
+    foreach {name include} [list \
+            header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
+            refbuf [file join $root spice refbuf.spice]] {
+        check ${prefix}_includes_$name {[string first ".include $include\n" $deck] >= 0} \
+            "no .include $include"
+    }
+    check ${prefix}_fixture {[string first [slurp $env(TRIM_FIXTURE)] $deck] >= 0}
 }
-check deck_fixture {[string first [slurp $env(TRIM_FIXTURE)] $deck] >= 0}
+
+set deck [slurp [file join $tmp run trim1.sp]]
+check_deck_sources deck $deck
 check deck_threads {[regexp -line {^set num_threads=1$} $deck]}
 check deck_first_points {[llength [regexp -all -inline -line {^op$} $deck]] == 9}
 check log_written {[file isfile [file join $tmp run trim1.log]]}
@@ -213,12 +220,7 @@ set env(SIGNOFF_VDD) 1.8
 set f [trim_run {5.2e-3 5.0e-3 4.7e-3} $lsb]
 check confirm_runs {[dict get $f rc] == 0} [dict get $f err]
 set deck [slurp [file join $tmp run confirm.sp]]
-foreach {name include} [list \
-        header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
-        refbuf [file join $root spice refbuf.spice]] {
-    check confirm_includes_$name {[string first ".include $include\n" $deck] >= 0} "no .include $include"
-}
-check confirm_fixture {[string first [slurp $env(TRIM_FIXTURE)] $deck] >= 0}
+check_deck_sources confirm $deck
 check confirm_load {[regexp -line {^cl out lx 12n$} $deck] && [regexp -line {^rl lx 0 0.05$} $deck]}
 check confirm_no_op {![regexp -line {^op$} $deck]}
 check confirm_one_transient {[llength [regexp -all -inline -line {^tran } $deck]] == 1
