@@ -81,8 +81,8 @@ H(s) fitted to the extracted core at that corner, and the model simulated in Ica
    * - R11
      - CI time.
      - the CI log and the run folders (table below)
-     - .ci/run on a clean clone: green, make test in 957 s on 8 cores (the refbuf spec check
-       838 s), within the 30 minutes and near the 15-minute aim (table below).
+     - .ci/run on a clean clone: green, make test in 1172 s on 8 cores (the refbuf spec check
+       1085 s), within the 25 minutes at five corners (table below).
    * - Case 1
      - The f_o and w3 budgets contradict each other: the local loop's crossing moves about
        30 times over the load range.
@@ -265,11 +265,12 @@ CI times
 --------
 
 The last clean-clone run of ``.ci/run`` (CI=true, an empty HOME, ../shared beside the clone)
-on this machine (8 cores) took 957 s for ``make test``: the netlists, the layout, the script
-tests and the model's Icarus bench about 85 s, signoff/ota4.toml about 15 s, the refbuf spec
-check 838 s and its two planted faults 29 s. Per bench, from the run folders that signoff
-left in build/signoff/refbuf/spec (a run's seconds are its last file's time less its deck's
-time; the span is the first start to the last end):
+on this machine (8 cores, 2026-12-25, five corners) took 1172 s for ``make test``: the
+netlists, the layout, the script tests and the model's Icarus bench about 40 s,
+signoff/ota4.toml about 25 s, the refbuf spec check 1085 s and its two planted faults 20 s.
+Per bench, from the run folders that signoff left in build/signoff/refbuf/spec (a run's
+seconds are its last file's time less its first file's time; the span is the first start to
+the last end):
 
 .. list-table::
    :header-rows: 1
@@ -278,48 +279,52 @@ time; the span is the first start to the last end):
      - runs
      - summed run time (s)
      - span (s)
-   * - powerup
-     - 16
-     - 1684
-     - 258
    * - trim
-     - 120
-     - 1514
-     - 760
+     - 150
+     - 3635
+     - 1031
+   * - powerup
+     - 20
+     - 1924
+     - 334
    * - offset
-     - 120
-     - 1244
-     - 653
+     - 150
+     - 819
+     - 667
    * - trimdac
-     - 33
-     - 925
-     - 725
+     - 34
+     - 801
+     - 966
    * - powerfast
-     - 16
-     - 522
-     - 114
+     - 20
+     - 664
+     - 131
    * - bigstep
-     - 8
-     - 273
+     - 10
+     - 330
      - 76
    * - settle
-     - 16
-     - 125
      - 20
+     - 140
+     - 22
    * - loop
-     - 32
-     - 90
-     - 325
+     - 40
+     - 122
+     - 350
    * - model
-     - 4
-     - 54
-     - 31
+     - 5
+     - 40
+     - 25
    * - chain, floor, iq, psrr, bias, stage1, loopl
-     - 50
-     - 99
-     - 12
+     - 72
+     - 100
+     - 11
 
-The run before it took 1495 s, with a 2 ns step ceiling at both loads in the large-signal
+The trim bench is the longest span: 150 samples (30 at each corner) of about 24 s, each a
+search on operating points and one confirming transient through the three levels. With three
+confirming transients (one a level, about 30 s a sample) the same run took 1860 s.
+
+An earlier run at four corners took 1495 s, with a 2 ns step ceiling at both loads in the large-signal
 benches (powerup alone 4690 s summed) and two other simulations sharing the machine. The
 ceiling at 12 nF is now 10 ns, a twentieth of the local loop's period there (the figures at
 tt did not move: startup 0.107 mV, ripple at rest under 0.02 uV). The trim search simulates

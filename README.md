@@ -52,50 +52,61 @@ table for these figures.
 
 <!-- results: written by make results (scripts/results.tcl) from build/signoff/*/report.json -->
 
-The table below predates the fifth corner (ff_hot) and the generated form, and is replaced by
-the next `make results`. Its figures are from `signoff sim signoff/refbuf.toml BENCH --corner C`.
-"ext" marks a figure simulated on the extracted core (ota4 drawn, Magic extraction with
-capacitance, the bias cell as schematic); "sch" one from the schematic core with estimated wire loads, used by
-the block benches that read device operating points; "model" one from the real-number model
-(model/refbuf.sv) fitted by the model bench to the extracted core at that corner. Rows that are
-missed stand in `signoff/pending` with their figures.
+This section is written by `make results` (scripts/results.tcl) from the sign-off reports
+`build/signoff/refbuf/report.json` and `build/signoff/ota4/report.json`, made by signoff 1.6c on
+commit 3dff197 (finished by 2026-12-25 04:48 UTC). Every corner column holds the worst figure of
+the row at that corner over its loads, levels and samples. A row bounded on both sides, or only
+printed, gives its range there.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | bench, level |
-|---|---|---|---|---|---|---|
-| settle: ts of a 10 mV step, worst of loads, levels, edges | <= 6 us | 2.75 | 2.46 | 3.06 | 2.78 | settle, ext |
-| pm_12n: phase margin at 12 nF | >= 45 deg | 52.0 | 63.4 | 55.1 | 50.0 | loop, ext |
-| gm_400p: gain margin at 400 pF | >= 10 dB | 22.0 | 25.6 | 23.9 | 20.5 | loop, ext |
-| gbw_12n: unity-gain frequency at 12 nF | >= 0.6 MHz | 0.885 | 0.900 | 0.692 | 1.158 | loop, ext |
-| adc: DC open-loop gain | >= 90 dB | 95.3 | 98.1 | 95.9 | 93.1 | loop, ext |
-| pm_range (400 pF, 2.2 nF) | >= 45 deg | 79.4 | 82.9 | 80.4 | 78.8 | loop, ext |
-| gm_range (2.2 nF, 12 nF) | >= 10 dB | 12.4 | 12.9 | 14.2 | 11.0 | loop, ext |
-| pm_15n (stretch) | >= 40 deg | 47.1 | 58.6 | 50.3 | 45.1 | loop, ext |
-| cl_peak: closed-loop peaking (project) | <= 3 dB | 1.19 | 0.00 | 0.68 | 1.61 | loop, ext |
-| loc_gm: local loop gain margin, 400 pF (project) | >= 6 dB | 12.0 | 7.4 | 11.0 | 12.4 | loopl, ext |
-| loc_pm: local loop phase margin, 400 pF (project) | >= 30 deg | 49.2 | 52.1 | 52.4 | 46.0 | loopl, ext |
-| idd: supply current | <= 300 uA | 149.9 | 165.0 | 151.9 | 151.2 | iq, ext |
-| offset_raw: offset at code 0, 30 samples | +-12 mV | -3.13..+2.16 | -3.65..+1.89 | -3.48..+1.98 | -2.93..+2.33 | offset, ext |
-| offset_trim: after trim, worst of 0.7/0.9/1.1 V, 30 samples | <= 0.4 mV | 0.242 | 0.207 | 0.242 | 0.272 | trim, ext |
-| trim_span / trim_step (rows at tt) | >= 12 mV / <= 0.4 mV | 12.11 / 0.398 | 10.47 / 0.345 | 13.40 / 0.440 | 10.92 / 0.359 | trimdac, ext |
-| trim_step_seeds: largest step, 30 samples (project) | <= 0.4 mV | 0.631 (missed) |  |  |  | trimdac, ext |
-| startup: error 200 us after a 10 us supply ramp | <= 1 mV | 0.107 | 0.470 | 0.351 | 0.119 | powerup, ext |
-| fast_start: error after a 100 ns supply ramp (project) | <= 1 mV | 0.107 | 0.470 | 0.351 | 0.119 | powerfast, ext |
-| ripple at rest after the ramps and the 0.7-1.1 V step (project) | <= 10 uV | 0.014 | 0.0001 | 0.0006 | 0.021 | powerup, powerfast, bigstep, ext |
-| big_settle: 0.7 to 1.1 V step and back (project) | <= 15 us | 4.82 | 5.11 | 6.00 | 4.05 | bigstep, ext |
-| psrr at 100 kHz, 400 pF (stretch) | >= 40 dB | 18.6 (missed) | 18.3 (missed) | 16.6 (missed) | 20.7 (missed) | psrr, ext |
-| ab_floor: Mf's floor during a 10 mV edge, 12 nF (project) | >= 10 uA | 81.3 | 86.8 | 81.3 | 84.1 | floor, sch |
-| ab_floor_n: MN's floor during a 10 mV edge, 12 nF (project) | >= 10 uA | 0.003 (missed) | 0.000 (missed) | 0.031 (missed) | 0.000 (missed) | floor, sch |
-| idle_spread: idle output current (project) | 60 to 120 uA | 83.9..99.7 | 89.4..110.9 | 83.5..98.9 | 87.3..104.5 | chain, sch |
-| bias_margin (project) | >= 0.15 V | 0.201 | 0.196 | 0.187 | 0.209 | bias, sch |
-| iref_headroom (project) | >= 0.35 V | 0.954 | 0.705 | 0.766 | 1.135 | bias, sch |
-| stage1_margin (project) | >= 0.15 V | 0.200 | 0.151 | 0.207 | 0.188 | stage1, sch |
-| model_gbw: model against transistors, GBW at 12 nF | <= 15 % | 0.28 | 0.29 | 0.30 | 0.31 | model, model |
-| model_pm: the model's own phase margin at 12 nF (project) | >= 45 deg | 55.0 | 66.2 | 57.9 | 53.3 | model, model |
-| hs terms at 12 nF: A_dc, f_o, Q, f_z1 from Rz Cz (printed) | | 95.9 dB, 2.18 MHz, 0.61, 22.0 MHz | 99.0 dB, 2.75 MHz, 0.75, 18.0 MHz | 96.7 dB, 1.89 MHz, 0.59, 16.9 MHz | 93.8 dB, 2.80 MHz, 0.64, 29.7 MHz | model, model |
-| core_gm_400p: the core alone, 400 pF (ota4.toml) | >= 10 dB | 23.3 | 26.7 | 25.0 | 22.1 | ota4 loop, ext |
+| configuration | verdict | checks passed | open | failed | not applicable |
+|---|---|---|---|---|---|
+| refbuf | SIGNOFF OPEN | lock, faults | spec | none | logic, liberty, arcs, reference, rebuilt, goals |
+| ota4 | SIGNOFF PASS | lock, drc, lvs, pex, spec, faults | none | none | lef, rebuilt, goals |
 
-The supply current, the trim's span and step and settle_tt are rows at tt alone; their other
-columns are printed for information.
+| row | limit | worst | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|---|
+| pm_12n | >= 45 deg | 55.85 (ff_hot) | 64.01 | 70.72 | 65.75 | 63.12 | 55.85 | met |
+| gm_400p | >= 10 dB | 21.86 (ff_hot) | 24.15 | 27.17 | 26.08 | 22.67 | 21.86 | met |
+| gbw_12n | >= 0.6 MHz | 0.6426 (ss_hot) | 0.8267 | 0.801 | 0.6426 | 1.076 | 0.8108 | met |
+| adc | >= 90 dB | 96.04 (ff_hot) | 101.7 | 101.8 | 100.5 | 102.3 | 96.04 | met |
+| settle | <= 6 us | 2.993 (ff_hot) | 2.671 | 2.661 | 2.902 | 2.578 | 2.993 | met |
+| settle_tt | <= 6 us | 2.671 (tt) | 2.671 |  |  |  |  | met |
+| offset_raw | -12 to 12 mV | -2.827 (tt) | -2.827..1.668 |  |  |  |  | met |
+| offset_trim | <= 0.4 mV | 0.2508 (tt) | 0.2508 |  |  |  |  | met |
+| idd | <= 300 uA | 163.9 (tt) | 163.9 |  |  |  |  | met |
+| trim_span | >= 12 mV | 12.1 (tt) | 12.1 |  |  |  |  | met |
+| trim_step | <= 0.4 mV | 0.3975 (tt) | 0.3975 |  |  |  |  | met |
+| pm_range | >= 45 deg | 80.51 (ff_hot) | 82.92 | 84.57 | 83.43 | 82.59 | 80.51 | met |
+| gm_range | >= 10 dB | 11.69 (ff_cold) | 13.12 | 14.47 | 15.09 | 11.69 | 12.94 | met |
+| startup | <= 1 mV | 0.5357 (ss_cold) | 0.1757 | 0.5357 | 0.4183 | 0.054 | 0.1771 | met |
+| model_gbw | <= 15 % | 0.7044 (ff_cold) | 0.5655 | 0.3945 | 0.4964 | 0.7044 | 0.5702 | met |
+| hs_adc | printed | 102 (tt) | 102 | 102.1 | 100.8 | 103 | 96.37 | stretch, measured on the schematic |
+| hs_f3db | printed | 6.719 (tt) | 6.719 | 6.394 | 6.058 | 7.676 | 12.91 | stretch, measured on the schematic |
+| hs_fo | printed | 2619 (tt) | 2619 | 3012 | 2165 | 3272 | 2382 | stretch, measured on the schematic |
+| hs_q | printed | 0.678 (tt) | 0.678 | 0.7535 | 0.6372 | 0.7372 | 0.5964 | stretch, measured on the schematic |
+| hs_fz1 | printed | 3.07e+04 (tt) | 3.07e+04 | 2.505e+04 | 2.357e+04 | 4.131e+04 | 3.887e+04 | stretch, measured on the schematic |
+| pm_15n | >= 40 deg | 51 (ff_hot) | 59.27 | 66.82 | 61.33 | 58.19 | 51 | stretch, met on the schematic |
+| psrr | >= 40 dB | 15.82 (ss_hot) | 17.86 (missed) | 17.54 (missed) | 15.82 (missed) | 20.01 (missed) | 17.97 (missed) | stretch, missed on the schematic |
+| loc_gm | >= 6 dB | 9.065 (ss_cold) | 12.36 | 9.065 | 11.39 | 12.8 | 15.72 | met |
+| loc_pm | >= 30 deg | 38.14 (ff_cold) | 41.67 | 47.7 | 45.57 | 38.14 | 38.35 | met |
+| cl_peak | <= 3 dB | 0.5657 (ff_hot) | 0 | 0 | 0 | 0 | 0.5657 | met |
+| ab_floor | >= 10 uA | 82.94 (ff_hot) | 85.76 | 91.47 | 84.98 | 89.11 | 82.94 | met |
+| ab_floor_n | >= 10 uA | 2.604e-07 (ss_cold) | 0.0003077 (missed) | 2.604e-07 (missed) | 0.005222 (missed) | 2.513e-06 (missed) | 0.01639 (missed) | missed, pending, out of reach |
+| model_pm | >= 45 deg | 58.45 (ff_hot) | 66.23 | 72.7 | 67.93 | 65.27 | 58.45 | met |
+| iref_headroom | >= 0.35 V | 0.7048 (ss_cold) | 0.9542 | 0.7048 | 0.7656 | 1.135 | 0.8445 | met |
+| bias_margin | >= 0.15 V | 0.1885 (ff_hot) | 0.2108 | 0.1965 | 0.2012 | 0.2095 | 0.1885 | met |
+| stage1_margin | >= 0.15 V | 0.1519 (ss_cold) | 0.2009 | 0.1519 | 0.2073 | 0.188 | 0.2053 | met |
+| idle_spread | 60 to 120 uA | 116 (ss_cold) | 87.82..104.4 | 93.75..116 | 86.77..102.7 | 91.8..110.1 | 85.02..100.6 | met |
+| big_ripple | <= 10 uV | 0.0268 (ff_hot) | 0.0158 | 0.0028 | 0.0076 | 0.0213 | 0.0268 | met |
+| big_settle | <= 15 us | 6.69 (ff_hot) | 5.07 | 5.339 | 6.437 | 4.247 | 6.69 | met |
+| start_ripple | <= 10 uV | 0.0005835 (ff_cold) | 0.0002243 | 0.0001757 | 2.64e-05 | 0.0005835 | 0.0001569 | met |
+| fast_start | <= 1 mV | 0.5357 (ss_cold) | 0.1757 | 0.5357 | 0.4183 | 0.054 | 0.1771 | met |
+| fast_ripple | <= 10 uV | 0.004652 (tt) | 0.004652 | 0.001256 | 0.0006136 | 0.004054 | 0.0008328 | met |
+| trim_step_seeds | <= 0.4 mV | 0.6296 (tt) | 0.6296 (missed) |  |  |  |  | missed, pending, out of reach |
+| offset_raw_corners | -12 to 12 mV | -3.348 (ss_cold) |  | -3.348..1.405 | -3.217..1.493 | -2.619..1.835 | -2.724..1.64 | met |
+| offset_trim_corners | <= 0.4 mV | 0.2819 (ff_hot) |  | 0.245 | 0.2401 | 0.2202 | 0.2819 | met |
+| trim_span_corners | >= 12 mV | 10.46 (ss_cold) |  | 10.46 (missed) | 13.39 |  | 13.61 | stretch, missed on the schematic |
+| core_gm_400p (ota4) | >= 10 dB | 22.49 (ff_hot) | 25 | 27.95 | 26.75 | 23.79 | 22.49 | met |
 
 <!-- end of results -->
 
