@@ -4,7 +4,8 @@ Design review: findings and where they stand
 Each finding of the plan's review (R1 to R11), the two cases that held for the plan, the
 findings of the first landing (V1 to V8), of revision 2 (W1 to W4) and of the review of the
 drawn core and the crossings (X1 to X13), and of the fresh review of the bias cell's change at
-ff_hot (B1 to B3), has one line below, with the run or test that answers it and its result now. The figures of the signed-off
+ff_hot (B1 to B3), and of the fresh review of the output stage in large signal (the floor on
+MN and the slew-boost plan, F1 to F7), has one line below, with the run or test that answers it and its result now. The figures of the signed-off
 rows are in the results table of README.md, written by ``make results`` from the last
 ``signoff run``, and a line here names the row rather than repeating its figure. Other runs are
 ``signoff sim signoff/refbuf.toml BENCH --corner C`` on this tree. "ext" is a figure from the
@@ -26,7 +27,7 @@ H(s) fitted to the extracted core at that corner, and the model simulated in Ica
      - settle at both loads, both levels, both edges (ext); floor prints the output devices'
        peak and floor currents during the same edges (sch, rows ab_floor, ab_floor_n)
      - settle and ab_floor met. MN sinks up to 0.85 mA (floor, sch). MN's floor on the rising
-       edge (ab_floor_n) is missed at every corner and listed with its attempts.
+       edge (ab_floor_n) is met at the five corners since stage 4's floor (F1 to F4).
    * - R2
      - f_o = 2 x GBW with f_z1 = 3 x GBW gives Q = 1.5 and about 44 deg.
      - loop at 12 nF (ext); design notes, items 8, 12 and 17
@@ -260,6 +261,34 @@ H(s) fitted to the extracted core at that corner, and the model simulated in Ica
      - loop (ext) and bias (sch) at the five corners, before and after the change
      - in the review's runs ib1 fell by 0.3 to 1.4 %, the GBW by 0.4 to 1.3 %, and the
        mirror spread at tt rose from 0.96 to 1.12 %; gbw_12n met (results table).
+   * - F1
+     - The floor is lost at 1.62 V: MCF's source sits on o3 with its body at vss, so the clamp node must climb to within 30 mV of vdd, and MPF falls into triode (ss_cold 3.1 to 3.6 uA, ss_hot 7.7 uA in the review's decks with an ideal pull on o3).
+     - floor at the five corners and the six crossings (sch)
+     - met: least 11.9 uA at ss_cold, 1.1 V, and 10.6 uA at fs_cold_lo. MDL parks the clamp node one Vgs up at rest, and MCF is W=2 (design notes, item 25). The review's lvt MCF was not tried.
+   * - F2
+     - The clamp loop is nearly unstable with the clamp node bare: ringing near 0.9 GHz with a damping ratio of 0.01 at ff_cold, sustained with 10 fF of wiring on o3.
+     - the floor bench's deck at tt with MN's and MCF's currents saved (sch)
+     - fixed with CF (a 1.2 um MIM) on the clamp node: at tt and 1.1 V, MN moves 1.0 uA peak-to-peak over the first 0.3 us of the clamped edge and 0.3 nA at rest; MCF passes 9 pA at rest. The review's 30 fF was not taken, because it lengthens the engagement gap (F3).
+   * - F3
+     - The clamp leaves a gap while it engages: MN falls below 10 uA for 4 to 5 ns (25 ns with 30 fF) while the clamp node climbs 1.4 V.
+     - floor at the five corners (sch); the row takes the minimum over the whole edge
+     - met with MDL's pre-bias: the lowest reading at each corner, which includes the gap, is 11.9 uA.
+   * - F4
+     - The floor under mismatch: 60 samples at tt give 18.2 +- 3.3 uA at 1.1 V with the plan's single 2.5 um slice, lowest 11.8 uA.
+     - none in CI: the floor bench runs without mismatch
+     - open. The drawn floor has a 2 um slice; a mismatch run of the floor bench is not part of this landing.
+   * - F5
+     - The 3 mA peak supply limit fails on the rising large step if the boost also sources: Mf alone must average 2.8 mA to settle in 1.7 us.
+     - budget only; the boost is not built
+     - taken into the boost's plan (sink boost first); listed with the boost in signoff/pending.
+   * - F6
+     - The 3 us falling large step does not close with a 1 mA sink boost and a 100 ns comparator delay (3.0 to 3.9 us); a gain that keeps the 100 mV step at 400 pF within its overshoot is about 4 mA/V.
+     - budget only; the boost is not built
+     - taken into the boost's plan (sink of about 2 mA at the slow corner, a faster comparator); listed with the boost in signoff/pending.
+   * - F7
+     - The idle clamp adds 5.3 to 7.1 fF to o3, not 3 fF, about 20 % of o3.
+     - loop and loopl at the five corners, sch and ext (doc/layout.md)
+     - C3 removed to make room; gm_range at ff_cold 11.19 dB (11.69 before), loc_pm at ff_cold 31.2 deg (38.1 before), both met (design notes, item 25).
 
 CI times
 --------

@@ -3,8 +3,10 @@
 // Real-number model of the silrefdrive buffer for chip simulation. The open-loop gain from
 // inp - inn plus the trimmed offset to out is the thesis H(s) with the o3 pole added, cut into
 // three sections (dominant pole, complex pair with the zero, o3 pole) that each advance every
-// TSTEP by the bilinear transform. out is clamped to VOUT_MIN .. min(VOUT_MAX, vdd), and the
-// dominant section is clamped to the same range so that it cannot wind up while out is held.
+// TSTEP by the bilinear transform. In large signal the output stage's current limits, raised by
+// the slew boost past its threshold, bound out's rate of change to I/CL each way. out is clamped
+// to VOUT_MIN .. min(VOUT_MAX, vdd), and the dominant section is held to the same range and rate
+// so that it cannot wind up while out is limited.
 module refbuf_model #(
     parameter real TSTEP    = 1.0e-9,
     // rough tt figures at 12 nF; the model bench overrides them with its fit
@@ -19,6 +21,12 @@ module refbuf_model #(
     parameter real FO_EXP   = 0.5,
     parameter real VOS0_MV  = 0.0,
     parameter real LSB_MV   = 0.398,
+    // output stage and slew boost, all off by default; the model bench fits the stage's currents
+    parameter real I_SOURCE_MA        = 0.0,
+    parameter real I_SINK_MA          = 0.0,
+    parameter real BOOST_THRESHOLD_MV = 50.0,
+    parameter real BOOST_SOURCE_MA    = 0.0,
+    parameter real BOOST_SINK_MA      = 0.0,
     // swing limits of MN and Mf, not characterised
     parameter real VOUT_MIN = 0.1,
     parameter real VOUT_MAX = 1.7,
@@ -40,6 +48,13 @@ module refbuf_model #(
     // w_o = w_o(CL_FIT) (CL_FIT/CL)^FO_EXP, as Eq. 4.15 has it. The s term 1/(w_o Q) keeps its
     // CL_FIT value, so Q moves with the load: in Eq. 3.4 that term comes from Rz Cz alone and
     // carries no C_L.
+    //
+    // Large signal: with e = inp - inn and th = BOOST_THRESHOLD_MV, out rises by at most
+    // (I_SOURCE + i_boost_source) / CL and falls by at most (I_SINK + i_boost_sink) / CL, where
+    //   i_boost_source = BOOST_SOURCE min(1, max(0, (e - th) / th))
+    //   i_boost_sink   = BOOST_SINK   min(1, max(0, (-e - th) / th))
+    // The boost starts at the threshold and is full at twice it. A limit of 0 mA leaves that
+    // direction free, whatever the boost.
     real pi;
     real a_dc, w_3db, w_o, w_z1, w_p3;
     bit  has_dominant, has_pair, has_o3;
@@ -48,6 +63,10 @@ module refbuf_model #(
     real dominant_c, dominant_g;
     real pair_n0, pair_n1, pair_n2, pair_d1, pair_d2;
     real o3_c, o3_g;
+
+    // limits as volts a step
+    real source_step, sink_step, boost_source_step, boost_sink_step, boost_threshold;
+    bit  has_source_limit, has_sink_limit;
 
     // state, one and two steps back
     real dominant_in, dominant_out;
@@ -72,6 +91,9 @@ module refbuf_model #(
             $fatal(1, "refbuf_model: FZ1_HZ needs the quadratic (FO_HZ > 0)");
         if (VOUT_MAX < VOUT_MIN)
             $fatal(1, "refbuf_model: VOUT_MAX below VOUT_MIN");
+        if (I_SOURCE_MA < 0.0 || I_SINK_MA < 0.0 || BOOST_SOURCE_MA < 0.0 || BOOST_SINK_MA < 0.0
+            || BOOST_THRESHOLD_MV <= 0.0)
+            $fatal(1, "refbuf_model: currents must be >= 0 and BOOST_THRESHOLD_MV > 0");
 
         a_dc = 10.0 ** (ADC_DB / 20.0);
         w_3db = 2.0 * pi * F3DB_HZ;
@@ -106,6 +128,15 @@ module refbuf_model #(
             o3_c = (k / w_p3 - 1.0) / (k / w_p3 + 1.0);
             o3_g = 1.0 / (k / w_p3 + 1.0);
         end
+
+        // I TSTEP / CL
+        source_step = 1.0e-3 * I_SOURCE_MA * TSTEP / CL;
+        sink_step = 1.0e-3 * I_SINK_MA * TSTEP / CL;
+        boost_source_step = 1.0e-3 * BOOST_SOURCE_MA * TSTEP / CL;
+        boost_sink_step = 1.0e-3 * BOOST_SINK_MA * TSTEP / CL;
+        boost_threshold = 1.0e-3 * BOOST_THRESHOLD_MV;
+        has_source_limit = I_SOURCE_MA > 0.0;
+        has_sink_limit = I_SINK_MA > 0.0;
     endtask
 
     // Offset against the trim code: code +k moves out - inp by +k LSB, trim_sign = 1 negative
@@ -140,7 +171,7 @@ module refbuf_model #(
     // loop one step late, which adds w TSTEP of phase (0.36 deg at 1 MHz with 1 ns). The step
     // is written out in line because Icarus spends more on a function call than on the step.
     initial begin
-        real x, y, z, v;
+        real x, y, z, v, e, boost, rise, fall;
         setup();
         trim_seen = {trim_sign, trim};
         update_offset();
@@ -168,9 +199,21 @@ module refbuf_model #(
                     x = 0.0;
                 end
 
-                // dominant pole, clamped against wind-up
+                // current limits and boost; the boost senses the pins, without the trim
+                e = inp - inn;
+                if (e != e) e = 0.0;
+                boost = (e - boost_threshold) / boost_threshold;
+                boost = (boost < 0.0) ? 0.0 : (boost > 1.0) ? 1.0 : boost;
+                rise = source_step + boost_source_step * boost;
+                boost = (-e - boost_threshold) / boost_threshold;
+                boost = (boost < 0.0) ? 0.0 : (boost > 1.0) ? 1.0 : boost;
+                fall = sink_step + boost_sink_step * boost;
+
+                // dominant pole, held to the output's rate and range against wind-up
                 if (has_dominant) y = dominant_c * dominant_out + dominant_g * (x + dominant_in);
                 else y = a_dc * x;
+                if (has_source_limit && y > dominant_out + rise) y = dominant_out + rise;
+                else if (has_sink_limit && y < dominant_out - fall) y = dominant_out - fall;
                 if (y < VOUT_MIN) y = VOUT_MIN;
                 else if (y > out_max) y = out_max;
                 dominant_in = x;
@@ -191,6 +234,9 @@ module refbuf_model #(
                 o3_in = z;
                 o3_out = v;
 
+                // output stage
+                if (has_source_limit && v > out + rise) v = out + rise;
+                else if (has_sink_limit && v < out - fall) v = out - fall;
                 if (v < VOUT_MIN) out = VOUT_MIN;
                 else if (v > out_max) out = out_max;
                 else out = v;

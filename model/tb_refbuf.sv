@@ -21,6 +21,13 @@ module tb_refbuf;
     localparam real REF_VOUT_MIN     = 0.1;
     localparam real REF_VOUT_MAX     = 1.7;
     localparam real REF_IDD_UA       = 150.0;
+    localparam real REF_SLEW_CL            = 12.0e-9;
+    localparam real REF_SLEW_SOURCE_MA     = 3.0;
+    localparam real REF_SLEW_SINK_MA       = 1.0;
+    localparam real REF_BOOST_BASE_MA      = 0.1;
+    localparam real REF_BOOST_THRESHOLD_MV = 50.0;
+    localparam real REF_BOOST_SOURCE_MA    = 1.0;
+    localparam real REF_BOOST_SINK_MA      = 2.0;
 
     // What the models are given
     parameter real POLE_ADC_DB  = REF_POLE_ADC_DB;
@@ -37,6 +44,12 @@ module tb_refbuf;
     parameter real VOUT_MIN     = REF_VOUT_MIN;
     parameter real VOUT_MAX     = REF_VOUT_MAX;
     parameter real IDD_UA       = REF_IDD_UA;
+    parameter real SLEW_SOURCE_MA     = REF_SLEW_SOURCE_MA;
+    parameter real SLEW_SINK_MA       = REF_SLEW_SINK_MA;
+    parameter real BOOST_BASE_MA      = REF_BOOST_BASE_MA;
+    parameter real BOOST_THRESHOLD_MV = REF_BOOST_THRESHOLD_MV;
+    parameter real BOOST_SOURCE_MA    = REF_BOOST_SOURCE_MA;
+    parameter real BOOST_SINK_MA      = REF_BOOST_SINK_MA;
 
     // Tolerances, relative. The loop closes one model step late, which raises the overshoot
     // by 1.5 to 2.5 % of itself; a factor of 2 on any hand value moves a figure far more.
@@ -46,6 +59,15 @@ module tb_refbuf;
     localparam real OFFSET_TOL_UV     = 1.0;
     localparam real STEP_V            = 0.01;
     localparam real LEVEL_V           = 0.9;
+    localparam real RANGE_LOW_V       = 0.7;
+    localparam real RANGE_HIGH_V      = 1.1;
+    localparam real SLEW_TOL          = 0.002;
+    localparam real HALF_BOOST_TOL    = 0.005;
+
+    // Leaving a slew, the dominant section runs ahead of out by the rate times the chain's
+    // lag, which overshoots these steps by 1 to 3 %. Left free, it would wind up and overshoot
+    // the 0.4 V step by half of it.
+    localparam real WINDUP_SHARE      = 0.05;
 
     localparam int POLE = 0, PAIR = 1, LOAD = 2, CASES = 3;
     localparam int WINDOW_STEPS = 5000;
@@ -56,9 +78,9 @@ module tb_refbuf;
 
     // ---- Stimulus and models ------------------------------------------------------------
 
-    real  step_in, main_in, vdd_step, vdd_main;
-    real  out_pole, out_pair, out_load, out_main;
-    real  idd_pole, idd_pair, idd_load, idd_main;
+    real  step_in, main_in, vdd_step, vdd_main, slew_in, boost_in;
+    real  out_pole, out_pair, out_load, out_main, out_slew, out_boost;
+    real  idd_pole, idd_pair, idd_load, idd_main, idd_slew, idd_boost;
     logic rst_step_n, rst_main_n;
     logic trim_sign;
     logic [4:0] trim;
@@ -96,6 +118,25 @@ module tb_refbuf;
     ) model_main (
         .inp(main_in), .inn(out_main), .vdd(vdd_main), .trim_sign(trim_sign), .trim(trim),
         .rst_n(rst_main_n), .out(out_main), .idd_ua(idd_main)
+    );
+
+    // The default H(s) with the output stage limited, and a slow stage with the boost on top
+    refbuf_model #(
+        .TSTEP(TSTEP), .CL(REF_SLEW_CL), .CL_FIT(REF_SLEW_CL), .VOS0_MV(0.0),
+        .I_SOURCE_MA(SLEW_SOURCE_MA), .I_SINK_MA(SLEW_SINK_MA)
+    ) model_slew (
+        .inp(slew_in), .inn(out_slew), .vdd(vdd_step), .trim_sign(1'b0), .trim(5'd0),
+        .rst_n(rst_step_n), .out(out_slew), .idd_ua(idd_slew)
+    );
+
+    refbuf_model #(
+        .TSTEP(TSTEP), .CL(REF_SLEW_CL), .CL_FIT(REF_SLEW_CL), .VOS0_MV(0.0),
+        .I_SOURCE_MA(BOOST_BASE_MA), .I_SINK_MA(BOOST_BASE_MA),
+        .BOOST_THRESHOLD_MV(BOOST_THRESHOLD_MV), .BOOST_SOURCE_MA(BOOST_SOURCE_MA),
+        .BOOST_SINK_MA(BOOST_SINK_MA)
+    ) model_boost (
+        .inp(boost_in), .inn(out_boost), .vdd(vdd_step), .trim_sign(1'b0), .trim(5'd0),
+        .rst_n(rst_step_n), .out(out_boost), .idd_ua(idd_boost)
     );
 
     // ---- Checks and printing --------------------------------------------------------------
@@ -270,6 +311,77 @@ module tb_refbuf;
               $sformatf("out %.9f V, expected %.9f V +- %.1e", out_main, expected, tolerance));
     endtask
 
+    // ---- Large signal: slew and boost -----------------------------------------------------
+
+    localparam int SLEW = 0, BOOST = 1;
+
+    // I/CL in V/us
+    function automatic real slew_rate(input real current_ma);
+        return 1.0e-3 * current_ma / REF_SLEW_CL * 1.0e-6;
+    endfunction
+
+    // One step of model m to level_to. Its mean rate between the shares lo and hi of the step
+    // must be expected_rate. With boost_ma > 0, the rate at the step where the error first
+    // falls to 1.5 thresholds must be that of the stage plus boost_ma times the boost's ramp
+    // at that error, and base_ma is the stage's own current in the step's direction.
+    task automatic large_step(input string name, input int m, input real level_to,
+                              input real lo, input real hi, input real expected_rate,
+                              input real base_ma, input real boost_ma, input integer steps);
+        real start, swing, direction, v, previous, share, share_before, t_lo, t_hi, peak;
+        real threshold, e, ramp, half_rate, half_expected, rate, overshoot_mv;
+
+        start = (m == SLEW) ? out_slew : out_boost;
+        swing = level_to - start;
+        direction = (swing > 0.0) ? 1.0 : -1.0;
+        threshold = 1.0e-3 * REF_BOOST_THRESHOLD_MV;
+        t_lo = -1.0;
+        t_hi = -1.0;
+        peak = 0.0;
+        half_rate = 0.0;
+        half_expected = -1.0;
+        v = start;
+        share = 0.0;
+
+        if (m == SLEW) slew_in = level_to;
+        else boost_in = level_to;
+        for (integer k = 1; k <= steps; k++) begin
+            previous = v;
+            share_before = share;
+            #(TSTEP * 1s);
+            v = (m == SLEW) ? out_slew : out_boost;
+            share = (v - start) / swing;
+            if (t_lo < 0.0 && share >= lo)
+                t_lo = (k - 1 + (lo - share_before) / (share - share_before)) * TSTEP;
+            if (t_hi < 0.0 && share >= hi)
+                t_hi = (k - 1 + (hi - share_before) / (share - share_before)) * TSTEP;
+            if (share != share || share > peak) peak = share;
+
+            // the model saw inn = previous on this step
+            e = direction * (level_to - previous);
+            if (boost_ma > 0.0 && half_expected < 0.0 && e <= 1.5 * threshold) begin
+                ramp = (e - threshold) / threshold;
+                ramp = (ramp < 0.0) ? 0.0 : (ramp > 1.0) ? 1.0 : ramp;
+                half_rate = direction * (v - previous) / TSTEP * 1.0e-6;
+                half_expected = slew_rate(base_ma + boost_ma * ramp);
+            end
+        end
+
+        rate = (hi - lo) * abs_real(swing) / (t_hi - t_lo) * 1.0e-6;
+        check({name, "_rate"}, t_lo > 0.0 && t_hi > t_lo
+              && abs_real(rate - expected_rate) <= SLEW_TOL * expected_rate,
+              $sformatf("%.5f V/us from %.0f to %.0f %% of the step, expected %.5f V/us",
+                        rate, 100.0 * lo, 100.0 * hi, expected_rate));
+        overshoot_mv = 1.0e3 * (peak - 1.0) * abs_real(swing);
+        check({name, "_overshoot"}, peak == peak && peak - 1.0 <= WINDUP_SHARE,
+              $sformatf("%.3f mV past the level, at most %.3f mV", overshoot_mv,
+                        1.0e3 * WINDUP_SHARE * abs_real(swing)));
+        if (boost_ma > 0.0)
+            check({name, "_half_boost"}, half_expected > 0.0
+                  && abs_real(half_rate - half_expected) <= HALF_BOOST_TOL * half_expected,
+                  $sformatf("%.5f V/us at 1.5 thresholds, expected %.5f V/us", half_rate,
+                            half_expected));
+    endtask
+
     // Every model step: no NaN anywhere, the main output inside its clamp and at rest in reset
     integer monitor_samples = 0, monitor_nan = 0, monitor_range = 0, monitor_reset = 0;
     real rest_main;
@@ -281,7 +393,7 @@ module tb_refbuf;
             hi = (vdd_main < REF_VOUT_MAX) ? vdd_main : REF_VOUT_MAX;
             monitor_samples++;
             if (out_pole != out_pole || out_pair != out_pair || out_load != out_load
-                || out_main != out_main)
+                || out_main != out_main || out_slew != out_slew || out_boost != out_boost)
                 monitor_nan++;
             if (!(out_main >= REF_VOUT_MIN && out_main <= hi))
                 monitor_range++;
@@ -303,6 +415,8 @@ module tb_refbuf;
         rest_main = REF_VOUT_MIN;
         step_in = LEVEL_V;
         main_in = LEVEL_V;
+        slew_in = RANGE_LOW_V;
+        boost_in = LEVEL_V;
         vdd_step = 1.8;
         vdd_main = 1.8;
         rst_step_n = 1'b0;
@@ -370,6 +484,24 @@ module tb_refbuf;
         main_in = LEVEL_V;
         wait_steps(SETTLE_STEPS);
         check_level("input_nan", main_expected(LEVEL_V, 0), 1.0e-6);
+
+        // Slew across the output range at exactly I/CL, without wind-up
+        large_step("slew_rise", SLEW, RANGE_HIGH_V, 0.2, 0.8, slew_rate(REF_SLEW_SOURCE_MA), 0.0, 0.0,
+                   6000);
+        large_step("slew_fall", SLEW, RANGE_LOW_V, 0.2, 0.8, slew_rate(REF_SLEW_SINK_MA), 0.0, 0.0,
+                   10000);
+
+        // Boost: none under its threshold, full past twice it, half at 1.5 times
+        large_step("boost_under_rise", BOOST, LEVEL_V + 0.04, 0.2, 0.8,
+                   slew_rate(REF_BOOST_BASE_MA), 0.0, 0.0, 8000);
+        large_step("boost_under_fall", BOOST, LEVEL_V, 0.2, 0.8,
+                   slew_rate(REF_BOOST_BASE_MA), 0.0, 0.0, 8000);
+        large_step("boost_over_rise", BOOST, LEVEL_V + 0.3, 0.1, 0.4,
+                   slew_rate(REF_BOOST_BASE_MA + REF_BOOST_SOURCE_MA), REF_BOOST_BASE_MA,
+                   REF_BOOST_SOURCE_MA, 12000);
+        large_step("boost_over_fall", BOOST, LEVEL_V, 0.1, 0.4,
+                   slew_rate(REF_BOOST_BASE_MA + REF_BOOST_SINK_MA), REF_BOOST_BASE_MA,
+                   REF_BOOST_SINK_MA, 12000);
 
         check("monitor", monitor_nan == 0 && monitor_range == 0 && monitor_reset == 0
               && monitor_samples > 50000,

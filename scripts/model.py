@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# model.py: the model bench (transistor loop gain at three loads, H(s) fit, the model simulated)
+# model.py: the model bench (transistor loop gains and large step, fits, the model simulated)
 
 import itertools
 import math
@@ -22,6 +22,7 @@ LOADS = ("400p", "2.2n", "12n")
 MODEL_LOAD = "12n"
 DEFAULT_VIN = 0.9
 MODEL_SOURCES = "model/refbuf.sv model/tb_gbw.sv"
+BIGSTEP_SOURCES = "model/refbuf.sv model/tb_bigstep.sv"
 
 # Fit band and acceptance
 BAND_PHASE_DEG = -230.0
@@ -31,6 +32,14 @@ FIT_ITERATIONS = 300
 MIN_ROWS = 20
 SIGN_TOL_DEG = 5.0
 SPAN_MIN = 10.0
+
+# Large step, judged as scripts/ripple.tcl judges bigstep
+REST_S = 5e-6
+GUARD_S = 0.1e-6
+BAND_V = 1e-3
+SLEW_FROM = 0.2
+SLEW_TO = 0.8
+MIN_WAVE_ROWS = 100
 
 FAILURE_RE = re.compile(
     r"(?im)^\s*(error|fatal)\b|error:|no convergence|singular matrix|timestep too small"
@@ -68,10 +77,11 @@ def finite_number(text, what):
     return value
 
 
-# ---- Loop data -----------------------------------------------------------------------------
+# ---- Simulation data -----------------------------------------------------------------------
 
-def read_loop(path, vector="t"):
-    """Frequencies and complex values of one vector of a wrdata file (wr_singlescale, wr_vecnames)."""
+def read_wrdata(path):
+    """The header (lower case) and the rows of a wrdata file (wr_singlescale, wr_vecnames), each
+    row as its line number and its numbers."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"no file {path}")
@@ -80,6 +90,17 @@ def read_loop(path, vector="t"):
     if not lines:
         raise BenchError(f"{path}: empty file")
     header = [name.lower() for name in lines[0][1]]
+    rows = []
+    for lineno, fields in lines[1:]:
+        if len(fields) != len(header):
+            raise BenchError(f"{path}:{lineno}: {len(fields)} fields, the header names {len(header)}")
+        rows.append((lineno, [finite_number(x, f"{path}:{lineno}") for x in fields]))
+    return header, rows
+
+
+def read_loop(path, vector="t"):
+    """Frequencies and complex values of one vector of a wrdata file."""
+    header, rows = read_wrdata(path)
     if "frequency" not in header:
         raise BenchError(f"{path}: no column frequency in the header")
     columns = [i for i, name in enumerate(header) if name == vector]
@@ -88,12 +109,9 @@ def read_loop(path, vector="t"):
     fcol = header.index("frequency")
 
     freq, values = [], []
-    for lineno, fields in lines[1:]:
-        if len(fields) != len(header):
-            raise BenchError(f"{path}:{lineno}: {len(fields)} fields, the header names {len(header)}")
-        numbers = [finite_number(x, f"{path}:{lineno}") for x in fields]
+    for lineno, numbers in rows:
         if numbers[fcol] <= 0 or (freq and numbers[fcol] <= freq[-1]):
-            raise BenchError(f"{path}:{lineno}: frequency {fields[fcol]} is not positive and rising")
+            raise BenchError(f"{path}:{lineno}: frequency {numbers[fcol]:g} is not positive and rising")
         freq.append(numbers[fcol])
         values.append(complex(numbers[columns[0]], numbers[columns[1]]))
     if len(freq) < MIN_ROWS:
@@ -130,6 +148,123 @@ def check_sweep(freq, t):
         raise BenchError(f"the phase at {freq[0]:.3g} Hz is {phase0:.1f} deg, not within "
                          f"{SIGN_TOL_DEG:g} deg of 0 (wrong sign, or a sweep that starts too high)")
     return unity_crossing(freq, t)
+
+
+# ---- Large step ----------------------------------------------------------------------------
+
+def read_wave(path):
+    """Time, v(inp) and v(out) of a transient written by wrdata; time must rise."""
+    header, rows = read_wrdata(path)
+    for name in ("time", "v(inp)", "v(out)"):
+        if name not in header:
+            raise BenchError(f"{path}: no column {name} in the header")
+    columns = [header.index(name) for name in ("time", "v(inp)", "v(out)")]
+    wave = []
+    for lineno, numbers in rows:
+        if wave and numbers[columns[0]] <= wave[-1][0]:
+            raise BenchError(f"{path}:{lineno}: time {numbers[columns[0]]} does not increase")
+        wave.append([numbers[i] for i in columns])
+    if len(wave) < MIN_WAVE_ROWS:
+        raise BenchError(f"{path}: {len(wave)} rows, fewer than {MIN_WAVE_ROWS}")
+    return np.array(wave).T
+
+
+def input_edges(path, t, vin):
+    """The input's rising and then falling edge, each where it crosses the midpoint between its
+    first level and the level farthest from it."""
+    far = vin[np.argmax(np.abs(vin - vin[0]))]
+    if far <= vin[0]:
+        raise BenchError(f"{path}: the input does not step up from its first level")
+    mid = 0.5 * (vin[0] + far)
+    above = vin > mid
+    edges = []
+    for i in np.nonzero(above[1:] != above[:-1])[0]:
+        edges.append(t[i] + (mid - vin[i]) / (vin[i + 1] - vin[i]) * (t[i + 1] - t[i]))
+    if len(edges) != 2:
+        raise BenchError(f"{path}: {len(edges)} input edges, not one rise and one fall")
+    return edges
+
+
+def clip(t, v, ta, tb):
+    """The samples of v within ta..tb, with the window's ends interpolated."""
+    inside = (t > ta) & (t < tb)
+    times = np.concatenate([[ta], t[inside], [tb]])
+    return times, np.interp(times, t, v)
+
+
+def mean(times, values):
+    """Time average, trapezoidal."""
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (times[-1] - times[0]))
+
+
+def first_crossing(t, v, ta, level, upward):
+    """The first time after ta at which v reaches level, linear between samples; None if never."""
+    start = np.searchsorted(t, ta)
+    beyond = v[start:] >= level if upward else v[start:] <= level
+    hits = np.nonzero(beyond)[0]
+    if not len(hits):
+        return None
+    j = start + hits[0]
+    if j == 0:
+        return t[0]
+    return t[j - 1] + (level - v[j - 1]) / (v[j] - v[j - 1]) * (t[j] - t[j - 1])
+
+
+def settle_time(times, values, final):
+    """Time from the window's start to the last exit from the band round final; None if out is
+    still outside the band at the window's end."""
+    outside = np.nonzero(np.abs(values - final) > BAND_V)[0]
+    if not len(outside):
+        return 0.0
+    j = outside[-1]
+    if j == len(values) - 1:
+        return None
+    e, ek = values[j] - final, values[j + 1] - final
+    edge = BAND_V if e > 0 else -BAND_V
+    return times[j] + (edge - e) / (ek - e) * (times[j + 1] - times[j]) - times[0]
+
+
+def large_step(path):
+    """Slew rates (V/us, SLEW_FROM to SLEW_TO of each edge) and settling times (us, to BAND_V) of
+    the step up and back in a bigstep file, with the input's levels and edge times."""
+    t, vin, vout = read_wave(path)
+    t_rise, t_fall = input_edges(path, t, vin)
+    windows = {"rise": (t_rise, t_fall - GUARD_S), "fall": (t_fall, t[-1])}
+    first_window = t_fall - GUARD_S - t_rise
+    if first_window < 2 * REST_S:
+        raise BenchError(f"{path}: the edges are {(t_fall - t_rise) * 1e6:.3f} us apart, too close "
+                         f"to judge a level at rest")
+    # A last window shorter than the first means the file was cut short.
+    if t[-1] - t_fall < first_window:
+        raise BenchError(f"{path}: truncated: it ends {(t[-1] - t_fall) * 1e6:.3f} us after the "
+                         f"last edge, {(t_fall - t_rise) * 1e6:.3f} us after the first")
+    if abs(np.interp(t_rise, t, vout) - vout[0]) > BAND_V:
+        raise BenchError(f"{path}: out is not at rest before the first edge")
+
+    # The input pin kicks on each edge, so its high level is read at rest.
+    low = vin[0]
+    high = mean(*clip(t, vin, t_fall - GUARD_S - REST_S, t_fall - GUARD_S))
+    figures = {"low": low, "high": high, "t_rise": t_rise, "t_fall": t_fall, "t_stop": t[-1]}
+    for edge, (ta, tb) in windows.items():
+        start = np.interp(ta, t, vout)
+        final = mean(*clip(t, vout, tb - REST_S, tb))
+        swing = final - start
+        if abs(swing) < 0.5 * (high - low) or (swing > 0) != (edge == "rise"):
+            raise BenchError(f"{path}: out moves {swing * 1e3:.1f} mV on the {edge} edge of a "
+                             f"{(high - low) * 1e3:.0f} mV step")
+        crossings = [first_crossing(t, vout, ta, start + share * swing, swing > 0)
+                     for share in (SLEW_FROM, SLEW_TO)]
+        if None in crossings or crossings[1] > tb:
+            raise BenchError(f"{path}: out does not pass {SLEW_TO:.0%} of the {edge} edge")
+        rate = (SLEW_TO - SLEW_FROM) * abs(swing) / (crossings[1] - crossings[0])
+        figures[f"sr_{edge}_vus"] = rate * 1e-6
+        ts = settle_time(*clip(t, vout, ta, tb), final)
+        if ts is None or ta + ts > tb - REST_S:
+            raise BenchError(f"{path}: the {edge} edge does not settle within {BAND_V * 1e3:g} mV "
+                             f"before its last {REST_S * 1e6:g} us")
+        figures[f"ts_{edge}_us"] = ts * 1e6
+    figures["ts_big_us"] = max(figures["ts_rise_us"], figures["ts_fall_us"])
+    return figures
 
 
 # ---- H(s) fit ------------------------------------------------------------------------------
@@ -300,12 +435,16 @@ def fo_law(points):
 
 # ---- Model against transistors -------------------------------------------------------------
 
+def error_pct(model, transistors, what):
+    if not transistors > 0 or not math.isfinite(transistors):
+        raise BenchError(f"the transistors' {what} {transistors!r} is not positive")
+    if not model > 0 or not math.isfinite(model):
+        raise BenchError(f"the model's {what} {model!r} is not positive")
+    return 100.0 * abs(model - transistors) / transistors
+
+
 def gbw_error_pct(model_hz, transistors_hz):
-    if not transistors_hz > 0 or not math.isfinite(transistors_hz):
-        raise BenchError(f"the transistors' gain-bandwidth {transistors_hz!r} is not positive")
-    if not model_hz > 0 or not math.isfinite(model_hz):
-        raise BenchError(f"the model's gain-bandwidth {model_hz!r} is not positive")
-    return 100.0 * abs(model_hz - transistors_hz) / transistors_hz
+    return error_pct(model_hz, transistors_hz, "gain-bandwidth")
 
 
 def model_parameters(terms, fo_exp, cload):
@@ -316,18 +455,16 @@ def model_parameters(terms, fo_exp, cload):
     }
 
 
-def simulate_model(parameters, folder):
-    """Runs model/tb_gbw.sv in Icarus with the parameters; returns the gbw_hz and pm_deg that
-    it prints."""
+def icarus(top, sources, parameters, folder):
+    """Compiles and runs the testbench top with the parameters in folder; returns vvp's log."""
     folder = Path(folder)
-    sources = shlex.split(os.environ.get("MODEL_SOURCES", MODEL_SOURCES))
-    paths = [Path(src) if Path(src).is_absolute() else ROOT / src for src in sources]
+    paths = [Path(src) if Path(src).is_absolute() else ROOT / src for src in shlex.split(sources)]
     for path in paths:
         if not path.is_file():
             raise BenchError(f"no model source {path}")
     # Every value goes in exponent form, so Icarus takes it as a real literal.
-    overrides = [f"-Ptb_gbw.{name}={value:.10e}" for name, value in parameters.items()]
-    image = folder / "tb_gbw.vvp"
+    overrides = [f"-P{top}.{name}={value:.10e}" for name, value in parameters.items()]
+    image = folder / f"{top}.vvp"
     command = ["iverilog", "-g2012", *overrides, "-o", str(image), *map(str, paths)]
     log = run_logged(command, folder, folder / "iverilog.log", "iverilog")
     if not image.is_file():
@@ -335,6 +472,13 @@ def simulate_model(parameters, folder):
     log = run_logged(["vvp", "-n", str(image)], folder, folder / "vvp.log", "vvp")
     if re.search(r"(?im)^\s*(error|fatal)\b", log):
         raise BenchError(f"the model's testbench reports an error: {log[-300:]}")
+    return log
+
+
+def simulate_model(parameters, folder):
+    """Runs model/tb_gbw.sv in Icarus with the parameters; returns the gbw_hz and pm_deg that
+    it prints."""
+    log = icarus("tb_gbw", os.environ.get("MODEL_SOURCES", MODEL_SOURCES), parameters, folder)
     values = FIGURE_RE.findall(log)
     found = [value for name, value in values if name == "gbw_hz"]
     if len(found) != 1:
@@ -346,6 +490,17 @@ def simulate_model(parameters, folder):
     if len(found) != 1:
         raise BenchError(f"the model's testbench printed {len(found)} lines 'pm_deg = number'")
     return gbw, finite_number(found[0], "pm_deg")
+
+
+def simulate_bigstep(parameters, folder):
+    """Runs model/tb_bigstep.sv in Icarus with the parameters; returns the figures of the
+    bigstep_model.dat that it writes."""
+    wave = Path(folder) / "bigstep_model.dat"
+    if wave.exists():
+        wave.unlink()
+    icarus("tb_bigstep", os.environ.get("MODEL_BIGSTEP_SOURCES", BIGSTEP_SOURCES), parameters,
+           folder)
+    return large_step(wave)
 
 
 # ---- Simulations ---------------------------------------------------------------------------
@@ -444,6 +599,29 @@ def bench():
     gbw_model, pm_model = simulate_model(parameters, folder)
     error = gbw_error_pct(gbw_model, gbw_tr)
     report.append("model parameters: " + " ".join(f"{k}={v:.6g}" for k, v in parameters.items()))
+
+    # Large step at 12 nF: the stage's currents are CL times the transistors' slew rates, and
+    # the model takes the transistors' input levels and edge times.
+    run = folder / "bigstep"
+    run.mkdir(exist_ok=True)
+    data = run / "bigstep.dat"
+    if data.exists():
+        data.unlink()
+    write_run_include(run, [header, netlist], [("cload", MODEL_LOAD)])
+    ngspice("model_bigstep.sp", run)
+    step_tr = large_step(data)
+    cl = spice_number(MODEL_LOAD)
+    currents = {"I_SOURCE_MA": 1e9 * cl * step_tr["sr_rise_vus"],
+                "I_SINK_MA": 1e9 * cl * step_tr["sr_fall_vus"]}
+    schedule = {"V_LOW": step_tr["low"], "V_HIGH": step_tr["high"], "T_RISE": step_tr["t_rise"],
+                "T_FALL": step_tr["t_fall"], "T_STOP": step_tr["t_stop"]}
+    step_model = simulate_bigstep({**parameters, **currents, **schedule}, run)
+    ts_error = error_pct(step_model["ts_big_us"], step_tr["ts_big_us"], "settling time")
+    report.append("output stage: " + " ".join(f"{k}={v:.6g}" for k, v in currents.items()))
+    for label, step in (("transistors", step_tr), ("model", step_model)):
+        report.append(f"bigstep, {label}: rise {step['sr_rise_vus']:.4g} V/us, settled in "
+                      f"{step['ts_rise_us']:.4g} us; fall {step['sr_fall_vus']:.4g} V/us, settled "
+                      f"in {step['ts_fall_us']:.4g} us")
     (folder / "model.txt").write_text("\n".join(report) + "\n")
 
     figures = {
@@ -455,6 +633,13 @@ def bench():
     for cload in LOADS:
         if cload != MODEL_LOAD:
             figures[f"fo_{load_label(cload)}_khz"] = fits[cload]["fo_hz"] / 1e3
+    figures.update({
+        "sr_rise_vus": step_tr["sr_rise_vus"], "sr_fall_vus": step_tr["sr_fall_vus"],
+        "sr_rise_model_vus": step_model["sr_rise_vus"],
+        "sr_fall_model_vus": step_model["sr_fall_vus"],
+        "ts_big_us": step_tr["ts_big_us"], "ts_big_model_us": step_model["ts_big_us"],
+        "ts_big_err_pct": ts_error,
+    })
     return figures
 
 
@@ -479,6 +664,7 @@ def print_figures(figures):
 
 USAGE = """usage: python3 scripts/model.py [bench]
        python3 scripts/model.py fit FILE
+       python3 scripts/model.py step FILE
        python3 scripts/model.py law CLOAD=FO_HZ CLOAD=FO_HZ ...
        python3 scripts/model.py compare MODEL_HZ TRANSISTORS_HZ
        python3 scripts/model.py simulate NAME=VALUE ..."""
@@ -498,6 +684,10 @@ def main(argv):
             "q": terms["q"], "fz1_fit_khz": terms["fz1_hz"] / 1e3, "fp3_khz": terms["fp3_hz"] / 1e3,
             "fit_rms": terms["rms"], "gbw_tr_mhz": unity_crossing(freq, t) / 1e6,
         })
+    elif command == "step" and len(args) == 1:
+        step = large_step(args[0])
+        print_figures({name: step[name] for name in ("sr_rise_vus", "sr_fall_vus", "ts_rise_us",
+                                                     "ts_fall_us", "ts_big_us")})
     elif command == "law" and len(args) >= 2:
         pairs = [arg.split("=", 1) for arg in args]
         if any(len(pair) != 2 for pair in pairs):

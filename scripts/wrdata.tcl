@@ -1,6 +1,6 @@
 # wrdata.tcl - reads a file that ngspice wrote with wr_singlescale and wr_vecnames: a header
 # line naming the columns, then one row of numbers a point, and the transient helpers of
-# settle.tcl and ripple.tcl. Sourced by loop.tcl, settle.tcl and ripple.tcl, each of which
+# settle.tcl and ripple.tcl. Sourced by loop.tcl, settle.tcl, ripple.tcl and stepsweep.tcl, each of which
 # defines fail {msg} (message on stderr, exit status 1).
 #
 # wrdata_read path -> dict with

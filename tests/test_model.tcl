@@ -1,6 +1,7 @@
-# test_model.tcl - scripts/model.py on loop gains of known H(s), model/tb_gbw.sv on known
-# terms, and the whole bench with tests/cases/model_fake_ngspice.tcl as the simulator and the
-# faster tests/cases/model_tb_gbw.sv in place of the model's testbench.
+# test_model.tcl - scripts/model.py on loop gains of known H(s) and large steps of known slew
+# and settling, model/tb_gbw.sv on known terms, and the whole bench with
+# tests/cases/model_fake_ngspice.tcl as the simulator and the faster stand-ins
+# tests/cases/model_tb_gbw.sv and model_tb_bigstep.sv in place of the model's testbenches.
 #
 # Sweeps are written as the loop bench writes them (frequency, t, h; 20 points a decade from
 # 1 mHz to 1 GHz), t from the thesis form with the o3 pole: a0 (1 + s/wz1) over
@@ -199,6 +200,92 @@ check simulate_model {[near $got $gbw_damped 0.005]} "[dict get $r err] gbw_mode
 set env(MODEL_SOURCES) [file join [tmpdir] no_such_model.sv]
 check_fails simulate_no_source { run_ok python3 $model simulate ADC_DB=96 }
 
+# ---- The large step on known edges -------------------------------------------------------------
+
+# As benches/model_bigstep.sp steps: 0.7 V to 1.1 V at t1 and back at t2, 10 ns edges. out
+# leaves at each edge's midpoint, slews at rate (V/s) to within d of the level, then settles
+# with time constant tau: 20 to 80 % is all slew, and out is last outside 1 mV at
+# (0.4 V - d) / rate + tau ln(d / 1 mV).
+set t1 2e-6
+set t2 17e-6
+set tstop 32e-6
+set edge 10e-9
+
+proc edge_out {from to rate d tau dt} {
+    set sign [expr {$to > $from ? 1.0 : -1.0}]
+    set slew [expr {($sign * ($to - $from) - $d) / $rate}]
+    if {$dt <= 0} { return $from }
+    if {$dt < $slew} { return [expr {$from + $sign * $rate * $dt}] }
+    expr {$to - $sign * $d * exp(-($dt - $slew) / $tau)}
+}
+
+proc expected_ts_us {rate d tau} {
+    expr {((0.4 - $d) / $rate + $tau * log($d / 1e-3)) * 1e6}
+}
+
+# Rows on a 10 ns grid with the input's corners, to tend; each edge {rate d tau}. Returns the path.
+proc write_step {name rise fall {tend {}}} {
+    global t1 t2 tstop edge
+    if {$tend eq ""} { set tend $tstop }
+    set te1 [expr {$t1 + $edge / 2}]
+    set te2 [expr {$t2 + $edge / 2}]
+    set times [list $t1 [expr {$t1 + $edge}] $t2 [expr {$t2 + $edge}]]
+    for {set k 0} {$k * 10e-9 <= $tend * (1 + 1e-12)} {incr k} { lappend times [expr {$k * 10e-9}] }
+    set times [lsort -real -unique [lmap t $times { format %.10e $t }]]
+    set lines [list " time v(inp) v(out)"]
+    foreach t $times {
+        if {$t > $tend * (1 + 1e-12)} continue
+        if {$t <= $t1 || $t >= $t2 + $edge} {
+            set vin 0.7
+        } elseif {$t < $t1 + $edge} {
+            set vin [expr {0.7 + 0.4 * ($t - $t1) / $edge}]
+        } elseif {$t <= $t2} {
+            set vin 1.1
+        } else {
+            set vin [expr {1.1 - 0.4 * ($t - $t2) / $edge}]
+        }
+        set top [edge_out 0.7 1.1 {*}$rise [expr {$te2 - $te1}]]
+        if {$t < $te2} {
+            set vout [edge_out 0.7 1.1 {*}$rise [expr {$t - $te1}]]
+        } else {
+            set vout [edge_out $top 0.7 {*}$fall [expr {$t - $te2}]]
+        }
+        lappend lines [format " %.10e %.10e %.10e" $t $vin $vout]
+    }
+    set path [file join [tmpdir] $name]
+    spit $path [join $lines \n]\n
+    return $path
+}
+
+set rise_edge {0.2e6 0.05 0.6e-6}
+set fall_edge {0.4e6 0.05 0.3e-6}
+set ts_rise [expected_ts_us {*}$rise_edge]
+set ts_fall [expected_ts_us {*}$fall_edge]
+set step_file [write_step step.dat $rise_edge $fall_edge]
+set r [run python3 $model step $step_file]
+check step_runs {[dict get $r rc] == 0} [dict get $r err]
+foreach {name want tol} [list sr_rise_vus 0.2 1e-6 sr_fall_vus 0.4 1e-6 ts_rise_us $ts_rise 1e-3 \
+        ts_fall_us $ts_fall 1e-3 ts_big_us [expr {max($ts_rise, $ts_fall)}] 1e-3] {
+    set got [figure $r $name]
+    check step_$name {[near $got $want $tol]} "$name = $got, expected $want"
+}
+
+# Truncated: cut inside a row, and cut at a row's end 5 us into the second level
+set good [slurp $step_file]
+set cut [string range $good 0 [expr {int([string length $good] * 0.8)}]]
+spit [file join [tmpdir] step_cut_row.dat] [string range $cut 0 [string last " " $cut]]
+check_fails step_truncated_row { run_ok python3 $model step [file join [tmpdir] step_cut_row.dat] }
+set short [write_step step_short.dat $rise_edge $fall_edge 22e-6]
+check_fails step_truncated_level { run_ok python3 $model step $short }
+
+# An edge that never settles, a garbled field, no file
+set slow [write_step step_slow.dat $rise_edge {0.4e6 0.05 3e-6}]
+check_fails step_unsettled { run_ok python3 $model step $slow }
+set lines [split $good \n]
+spit [file join [tmpdir] step_garbled.dat] [join [lreplace $lines 900 900 [string map {e- x-} [lindex $lines 900]]] \n]
+check_fails step_garbled { run_ok python3 $model step [file join [tmpdir] step_garbled.dat] }
+check_fails step_no_file { run_ok python3 $model step [file join [tmpdir] no_such_step.dat] }
+
 # ---- The whole bench, with the fake simulator --------------------------------------------------
 
 # fo scales as C_L^-1/2 about 12 nF; every other term is the same at each load.
@@ -212,9 +299,12 @@ set header [file join [tmpdir] header.spice]
 spit $header "* tt cload=12n\n.temp 27\n.param vdd=1.8\n.param cload=12n\n"
 set netlist [file join [tmpdir] cells.spice]
 spit $netlist ".subckt ota4 vdd vss\n.ends ota4\n"
+set step_standin [file join $root tests cases model_tb_bigstep.sv]
 array set env [list FAKE_LOOPS $loops FAKE_RZ 70e3 FAKE_CZ 0.1e-12 FAKE_MODE ok \
+    FAKE_BIGSTEP $step_file \
     MODEL_NGSPICE [list $tclsh [file join $root tests cases model_fake_ngspice.tcl]] \
-    MODEL_SOURCES $standin SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist]
+    MODEL_SOURCES $standin MODEL_BIGSTEP_SOURCES $step_standin SIGNOFF_HEADER $header \
+    SIGNOFF_NETLIST $netlist]
 
 # A fresh run folder each time, as signoff gives.
 proc bench {} {
@@ -235,7 +325,8 @@ check bench_runs {[dict get $r rc] == 0} [dict get $r err]
 set figures [figures [dict get $r out]]
 check_terms bench $figures $damped
 foreach name {gbw_err_pct adc_db f3db_hz fo_khz q fz1_khz fz1_fit_khz fp3_khz fo_exp pm_model_deg gbw_tr_mhz
-        gbw_model_mhz} {
+        gbw_model_mhz sr_rise_vus sr_fall_vus sr_rise_model_vus sr_fall_model_vus ts_big_us
+        ts_big_model_us ts_big_err_pct} {
     check bench_prints_$name {[dict exists $figures $name]}
 }
 check bench_fo_exp {[near [dict get $figures fo_exp] 0.5 0.002]}
@@ -243,6 +334,18 @@ set fz1_rc [expr {1e-3 / (2 * $pi * 70e3 * 0.1e-12)}]
 check bench_fz1_rc {[near [dict get $figures fz1_khz] $fz1_rc 1e-5]}
 check bench_agrees {[dict get $figures gbw_err_pct] >= 0 && [dict get $figures gbw_err_pct] < 0.2}
 check bench_fo_400p {[near [dict get $figures fo_400p_khz] [expr {2.4e3 * sqrt(30)}] $tol]}
+
+# The stand-in slews at the fitted I/CL to within 20 mV and settles with 0.25 us: its edges
+# are the transistors' rates, and its settling time is known.
+set ts_big [expr {max($ts_rise, $ts_fall)}]
+set ts_model [expr {max([expected_ts_us 0.2e6 0.02 0.25e-6], [expected_ts_us 0.4e6 0.02 0.25e-6])}]
+set ts_err [expr {100.0 * abs($ts_model - $ts_big) / $ts_big}]
+foreach {name want tol} [list sr_rise_vus 0.2 1e-6 sr_fall_vus 0.4 1e-6 sr_rise_model_vus 0.2 1e-6 \
+        sr_fall_model_vus 0.4 1e-6 ts_big_us $ts_big 1e-3 ts_big_model_us $ts_model 1e-3 \
+        ts_big_err_pct $ts_err 1e-2] {
+    set got [figure $r $name]
+    check bench_$name {[near $got $want $tol]} "$name = $got, expected $want"
+}
 
 # The decks of benches/ run as they are; each run folder gets only model_run.sp, with the
 # header first, then the netlist, the load and the input level (the header has none).
@@ -259,6 +362,16 @@ check deck_order {[lindex $includes 1] eq $header && [lindex $includes 3] eq $ne
 check deck_load {[regexp {\.param cload=400p\n\.param vin=0\.9\n$} $params]}
 check deck_rc_header {[regexp -all -line {^\.include (\S+)$} \
     [slurp [file join $env(SIGNOFF_DIR) rzcz model_run.sp]]] == 1}
+set step_deck [file join $root benches model_bigstep.sp]
+set step_run [file join $env(SIGNOFF_DIR) bigstep]
+check deck_step_ran {[string trim [slurp [file join $step_run ran.txt]]] eq $step_deck}
+set params [slurp [file join $step_run model_run.sp]]
+set includes [regexp -all -inline -line {^\.include (\S+)$} $params]
+check deck_step_order {[lindex $includes 1] eq $header && [lindex $includes 3] eq $netlist
+    && [llength $includes] == 4}
+check deck_step_load {[regexp {\.param cload=12n\n$} $params]} $params
+check deck_step_ceiling {[regexp -line {^tran 2n \S+ 0 10n$} [slurp $step_deck]]}
+check deck_step_threads {[regexp -line {^set num_threads=1$} [slurp $step_deck]]}
 
 set deck [slurp $loop_deck]
 check deck_no_core {![regexp {spice/ota4\.spice} $deck]}
@@ -314,8 +427,29 @@ set env(MODEL_SOURCES) $path
 check_fails bench_model_no_pm { bench_ok }
 set env(MODEL_SOURCES) $standin
 
+# The project's model on the fitted currents: it slews at exactly I/CL.
+unset env(MODEL_BIGSTEP_SOURCES)
+set r [bench]
+check bench_step_model_runs {[dict get $r rc] == 0} [dict get $r err]
+foreach {name want} {sr_rise_model_vus 0.2 sr_fall_model_vus 0.4} {
+    set got [figure $r $name]
+    check bench_step_model_$name {[near $got $want 0.002]} "$name = $got, expected $want"
+}
+set env(MODEL_BIGSTEP_SOURCES) $step_standin
+
+# A model testbench that writes no step, or a cut one
+set path [file join [tmpdir] tb_no_step.sv]
+spit $path [string map {bigstep_model.dat elsewhere.dat} [slurp $step_standin]]
+set env(MODEL_BIGSTEP_SOURCES) $path
+check_fails bench_step_model_missing { bench_ok }
+set path [file join [tmpdir] tb_cut_step.sv]
+spit $path [string map {{T_STOP * (1.0 + 1e-12)} {0.6 * T_STOP}} [slurp $step_standin]]
+set env(MODEL_BIGSTEP_SOURCES) $path
+check_fails bench_step_model_truncated { bench_ok }
+set env(MODEL_BIGSTEP_SOURCES) $step_standin
+
 # Failed simulations, missing or cut data, no header
-foreach mode {error exit1 nodata} {
+foreach mode {error exit1 nodata nowave} {
     set env(FAKE_MODE) $mode
     check_fails bench_fake_$mode { bench_ok }
 }
@@ -326,6 +460,12 @@ check_fails bench_truncated_data { bench_ok }
 spit [file join $loops loop_2.2n.dat] [string map {e-0 x-0} $keep]
 check_fails bench_garbled_data { bench_ok }
 spit [file join $loops loop_2.2n.dat] $keep
+foreach {label path} [list row [file join [tmpdir] step_cut_row.dat] level $short \
+        garbled [file join [tmpdir] step_garbled.dat] unsettled $slow] {
+    set env(FAKE_BIGSTEP) $path
+    check_fails bench_step_$label { bench_ok }
+}
+set env(FAKE_BIGSTEP) $step_file
 set env(FAKE_RZ) nan
 check_fails bench_no_rz { bench_ok }
 set env(FAKE_RZ) 70e3

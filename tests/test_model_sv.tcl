@@ -68,6 +68,11 @@ set wrong {
     lsb_sign          LSB_MV=-0.4
     vos0_double       VOS0_MV=3
     clamp_high_double VOUT_MAX=3.4
+    source_double     SLEW_SOURCE_MA=6
+    sink_double       SLEW_SINK_MA=2
+    threshold_double  BOOST_THRESHOLD_MV=100
+    boost_source_half BOOST_SOURCE_MA=0.5
+    boost_sink_half   BOOST_SINK_MA=1
 }
 foreach {name override} $wrong {
     lappend jobs [list wrong_$name tb_refbuf $refbuf_sources [list $override]]
@@ -84,6 +89,15 @@ set planted {
     trim_sign_swapped
     {code = trim_sign ? -integer'(trim) : integer'(trim);}
     {code = trim_sign ? integer'(trim) : -integer'(trim);}
+    no_slew_hold
+    {if (has_source_limit && y > dominant_out + rise) y = dominant_out + rise;}
+    {if (0) y = dominant_out + rise;}
+    boost_from_zero
+    {boost = (e - boost_threshold) / boost_threshold;}
+    {boost = e / boost_threshold;}
+    boost_sides_swapped
+    {rise = source_step + boost_source_step * boost;}
+    {rise = source_step + boost_sink_step * boost;}
 }
 set text [slurp $model]
 foreach {name from to} $planted {

@@ -3,10 +3,12 @@
 # Usage: tclsh tests/cases/model_fake_ngspice.tcl -b DECK, run in the run folder.
 # Reads the deck and what it includes, as ngspice finds it (beside the including file, then in
 # the folder), and appends the deck's path to ran.txt. A circuit with xrz is the Rz and Cz
-# deck: it prints rz_ohm and cz_f from FAKE_RZ and FAKE_CZ. Any other deck is a loop deck:
+# deck: it prints rz_ohm and cz_f from FAKE_RZ and FAKE_CZ. A deck that runs tran is the large
+# step: the file FAKE_BIGSTEP is copied to bigstep.dat. Any other deck is a loop deck:
 # loop_<cload>.dat from the folder FAKE_LOOPS is copied to loop.dat, cload taken from the last
 # .param cload line.
-# FAKE_MODE: ok (default); error: an error message; exit1: exit status 1; nodata: no loop.dat.
+# FAKE_MODE: ok (default); error: an error message; exit1: exit status 1; nodata: no data file
+# from any deck; nowave: none from the large step alone.
 
 proc slurp {path} {
     set f [open $path]
@@ -53,6 +55,14 @@ if {$mode eq "exit1"} { exit 1 }
 if {[regexp -line {^xrz } $text]} {
     puts "rz_ohm = $env(FAKE_RZ)"
     puts "cz_f = $env(FAKE_CZ)"
+    exit 0
+}
+
+if {[regexp -line {^tran } $text]} {
+    if {$mode ni {nodata nowave}} {
+        file copy -force $env(FAKE_BIGSTEP) bigstep.dat
+    }
+    puts "No. of Data Rows : 3224"
     exit 0
 }
 

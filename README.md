@@ -45,7 +45,7 @@ rewrites it after its sign-off runs, so no figure in it is typed. Most rows are 
 extracted core (ota4 drawn and extracted with capacitance, the bias cell as schematic). The
 block-bench rows (ab_floor, ab_floor_n, idle_spread, bias_margin, iref_headroom,
 stage1_margin) run on a schematic copy of the core with estimated wire loads, because they read
-device operating points by name. model_gbw, model_pm and the hs rows come from the model bench,
+device operating points by name. model_gbw, model_pm, model_big and the hs rows come from the model bench,
 which fits the real-number model (`model/refbuf.sv`) to the extracted core at each corner. Rows
 that are missed stand in `signoff/pending` with their cause. The other documents refer to this
 table for these figures.

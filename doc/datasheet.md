@@ -82,6 +82,10 @@ Typical is tt.
 | start-up error | 200 us after a 10 us supply ramp | mV | <= 1 | powerup | ext | startup |
 | start-up error (project) | after a 100 ns supply ramp | mV | <= 1 | powerfast | ext | fast_start |
 | large-step settling to 1 mV (project) | 0.7 to 1.1 V and back, 400 pF and 12 nF | us | <= 15 | bigstep | ext | big_settle |
+| step overshoot (project) | steps of 10 to 100 mV inward and back, 400 pF and 12 nF, 0.7 and 1.1 V | % of the step | <= 10 | stepsweep | ext | step_overshoot |
+| step settling to 0.1 % of the step (project) | as above | us | <= 8 | stepsweep | ext | step_settle |
+| sink device's floor on a rising 10 mV edge (project) | 12 nF, 0.7 and 1.1 V | uA | >= 10 | floor | sch | ab_floor_n |
+| model's large-step settling against the transistors' (project) | 0.7 to 1.1 V and back, 12 nF | % | <= 20 | model | model | model_big |
 | ripple at rest (project) | after both supply ramps and the large step | uV | <= 10 | powerup, powerfast, bigstep | ext | start_ripple, fast_ripple, big_ripple |
 | supply rejection (stretch) | 100 kHz, 400 pF | dB | >= 40 | psrr | ext | psrr |
 | iref pin headroom, vdd - V(iref) (project) | | V | >= 0.35 | bias | sch | iref_headroom |
@@ -161,8 +165,13 @@ figures at each corner are in the README's results table.
   The units' current mismatch shows at the carry from code 15 to 16 (design notes, item 19).
 - Supply rejection at 100 kHz with 400 pF is far below the stretch goal of 40 dB (row psrr).
   It is bounded by the loop gain at 100 kHz.
-- The sink device MN of the output stage is nearly cut off during a rising 10 mV edge into
-  12 nF (project row ab_floor_n, floor bench, sch). The edge still settles within the limit.
+- A rising step at 12 nF overshoots by 67 to 72 % of its height, at every size from 10 to
+  100 mV (project row step_overshoot, stepsweep, ext). Falling steps and every step at
+  400 pF overshoot by 12 % or less, and every step settles within 5.1 us (row step_settle).
+  The rising edge is sourced by Mf, whose gate winds down while stage 1 charges Cm (design
+  notes, item 26).
+- The model's step across the output range at 12 nF settles 59 % faster than the
+  transistors' at tt (project row model_big), because it does not show that overshoot.
 - At the crossing corners, which CI does not run, three rows fall just short: the stage-1
   tail margin (0.147 V against 0.15 V at fs, -40 C, 1.62 V), the bias cascode margin
   (0.135 V at sf, -40 C, 1.62 V, high passives) and the idle output current (121.8 uA against

@@ -122,7 +122,7 @@ the leaves with the sizes named in the entry).
    the four corners, the stage1 bench 0.152 V at ss_cold. At ff, 85 C, 1.62 V with low
    passives (a crossing) MP1C keeps only 0.057 V: the lvt |Vt| falls to about 0.25 V there, so
    its Vsg, the most its Vds can reach, is small (doc/crossings.md).
-16. **Mf's floor is fine, MN's is not (open).** On a rising 10 mV edge into 12 nF the chain
+16. **Mf's floor is fine, MN's is not (fixed in item 25).** On a rising 10 mV edge into 12 nF the chain
    throttles MN to zero while Mf, on o1, moves only at the rate Cm allows; the edge still
    settles in 2.7 us (settle bench at tt), but the floor row ab_floor_n reads 0.003 uA
    (floor bench, schematic core). Attempts recorded:
@@ -239,3 +239,53 @@ the leaves with the sizes named in the entry).
    ff_cold, fell from 11.7 to 11.2 dB (loop, extracted). A shorter pair (L=1.5 at W=60 or
    W=45) gave 0.148 and 0.140 V, because its Vt is higher. The pair stays at W=60 L=2, and
    the crossing is listed in doc/crossings.md.
+
+## The output stage in large signal
+
+25. **A floor on MN from a slice that follows out (fixed).** Stage 4 now carries a
+   current-mode clamp. MNS, a 2 um slice of MN at its length, has its drain held at out less
+   one Vgs by the cascode MNC (lvt, gate on out), so the ratio between MN and MNS stays the
+   same at both output levels, which the replicas of item 16 at a fixed drain could not
+   give. MPF, a copy of the stage-3 replica on ibr, sources 2.1 uA against MNS. At rest MNS
+   wants several times that, so its drain falls and the follower MCF, gate on the clamp node
+   and source on o3, is off. When MN falls below about 20 uA the clamp node rises and MCF
+   lifts o3. Three faults were found on the way, each on the floor bench (schematic):
+   - With the clamp node bare, the clamp loop rang at about 600 MHz while clamped, because
+     MCF at 1 uA is a weak follower against o3's capacitance. CF (a 1.2 um MIM, about 3 fF
+     with the node's devices) makes the clamp node the dominant pole.
+   - With CF in, the node had to climb from near vss to one Vgs above o3 before MCF
+     conducted, and MN dipped to 2 uA for 15 ns at tt, 6.4 uA at ss_cold. MDL, a diode of
+     MCF's type between the clamp node and the cascode, parks the node one Vgs up at rest.
+     At L=8 it parked it so close that MCF conducted at rest (adc 0.7 dB and pm_12n 2 deg
+     down at tt); at L=4 MCF passes 3 nA at rest at ff_hot and the loop rows hold.
+   - The clamp's devices add about 4 fF to o3, which cost 1.4 dB of gm_range at tt. C3 (the
+     1 um MIM on o3) is removed, since the clamp now gives o3 about the capacitance that C3
+     did, and MNS and MCF sit at the right end of the N row next to MN so that o3's track
+     stays short. As extracted, gm_range at ff_cold reads 11.19 dB against 11.69 dB without
+     the floor (loop, extracted, 12 nF).
+   The floor reads 11.9 to 37 uA at the five corners (floor bench, schematic; least at
+   ss_cold, 1.1 V) and at least 10.6 uA at the crossings (fs_cold_lo, 1.1 V). In the layout,
+   the first draw shorted out, o3, ibr and the clamp node together: the P row was placed
+   from the old last track (o2), so the new tracks ran under the P row's terminals. The P
+   row now starts above the last track of the channel.
+
+26. **The rising edge at 12 nF overshoots by two thirds of its step (open).** The step-sweep
+   bench gives 60 to 72 % overshoot on rising edges of 10 to 100 mV at 12 nF at tt, with and
+   without the floor, and none at 400 pF (stepsweep, schematic and extracted). The floor
+   holds MN and o3 near rest, so the cause is not MN's cut-off. On a rising edge the extra
+   current comes from Mf, whose gate o1 moves only as fast as stage 1's current (gm1 times
+   the error, 0.55 uA for 10 mV) charges Cm. Mf's current grows exponentially as o1 falls,
+   and by the time out arrives o1 is far below its rest, so out runs past until stage 1 has
+   brought o1 back. The floor also slows the rising edge, because Mf must now source MN's
+   floor as well: the 10 mV settle at 12 nF and 1.1 V went from 2.60 to 3.20 us at tt
+   (settle, schematic). Feeding the clamp's excess current back to o1 would close a positive
+   loop through stages 2 and 3, so it is not a fix. The overshoot needs a source path driven
+   from the chain, as MN is; the rows step_overshoot and step_settle are in signoff/pending.
+
+27. **The model slews at a constant rate; the transistors do not (open).** The model bench
+   fits the output's source and sink currents from a transistor step across the output
+   range at 12 nF and runs the model's own step. At tt the model settles in 2.08 us against
+   5.07 us for the transistors (model bench, extracted), 59 % apart. The transistors' rising
+   edge speeds up over 1.5 us as o1 winds down, then overshoots by 129 mV (item 26), which a
+   rate limit does not show. The row model_big is in signoff/pending.
+
