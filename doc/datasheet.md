@@ -118,22 +118,22 @@ checks that the copy gives the same span and step.
 ![Loop gain and phase at 400 pF and 12 nF](loop_tt.png)
 
 Loop gain at 1.1 V, where the phase margin at 12 nF is least (loop, tt, ext). At 12 nF the
-loop crosses at 0.870 MHz with 64.0 deg of phase margin, and at 400 pF the gain margin is
-24.1 dB. The phases of the two loads part above about 100 kHz and the magnitudes only near
+loop crosses at 0.867 MHz with 64.4 deg of phase margin, and at 400 pF the gain margin is
+21.8 dB. The phases of the two loads part above about 100 kHz and the magnitudes only near
 the crossing.
 
 ![Settling of a 10 mV step at 400 pF and 12 nF](settle_tt.png)
 
 A 10 mV step at 0.7 V and back (settle, tt, ext). The lower plot is the error after the
-rising edge, against the 10 uV band. The output settles in 1.28 us at 400 pF and in 2.60 us at
-12 nF. At 12 nF the rising edge rises at a nearly constant rate and overshoots by 6.4 mV before
-it settles.
+rising edge, against the 10 uV band. The output settles in 1.28 us at 400 pF and in 3.16 us at
+12 nF. At 12 nF the rising edge rises at a nearly constant rate and overshoots by 6.8 mV
+(stepsweep, tt, ext) before it settles.
 
 ![Step from 0.7 V to 1.1 V and back](bigstep_tt.png)
 
 A step across the output range (bigstep, tt, ext). The output settles to within 1 mV in
-1.73 us at 400 pF and 5.07 us at 12 nF, the worse edge in each case, and at 12 nF the rise
-overshoots to 1.229 V. The ripple left at rest is 0.016 uV or less.
+1.91 us at 400 pF and 5.09 us at 12 nF, the worse edge in each case, and at 12 nF the rise
+overshoots before it settles. The ripple left at rest is 0.013 uV or less (bigstep, tt, ext).
 
 ![Offset against trim code](trim_tt.png)
 
@@ -145,10 +145,11 @@ project's row trim_step_seeds, while the trimmed offset still holds.
 ![Offset before and after trim over 30 samples](offset_tt.png)
 
 Offset over 30 mismatch samples (offset and trim, tt, ext). Before trim the samples lie
-between -2.83 mV and +1.67 mV (code 0, 0.9 V). After trim the worst |offset| over 0.7, 0.9
-and 1.1 V lies between 0.020 mV and 0.251 mV. The trim is set at 27 C; at -40 C five of the
-samples leave the 0.4 mV bound (worst 0.656 mV) and at 85 C none does (worst 0.396 mV), as
-[offset_drift.md](offset_drift.md) records.
+between -1.97 mV and +4.07 mV (code 0, 0.9 V). After trim the worst |offset| over 0.7, 0.9
+and 1.1 V lies between 0.023 mV and 0.248 mV. The floor's devices take draws of their own,
+so these samples are not those of earlier runs. The trim is set at 27 C; in a run before the
+floor, at -40 C five of the samples left the 0.4 mV bound (worst 0.656 mV) and at 85 C none
+did (worst 0.396 mV), as [offset_drift.md](offset_drift.md) records.
 
 ![Core layout](ota4_layout.png)
 
