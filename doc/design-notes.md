@@ -280,7 +280,15 @@ the leaves with the sizes named in the entry).
    floor as well: the 10 mV settle at 12 nF and 1.1 V went from 2.60 to 3.20 us at tt
    (settle, schematic). Feeding the clamp's excess current back to o1 would close a positive
    loop through stages 2 and 3, so it is not a fix. The overshoot needs a source path driven
-   from the chain, as MN is; the rows step_overshoot and step_settle are in signoff/pending.
+   from the chain, as MN is. Three attempts fed the floor's excess current (what MCF supplies
+   to hold o3) to a second source device MP2 on out: through a diode mirror of ratio 20 and of
+   ratio 95, and onto an integrating node held at vdd by a 1 uA pull-up. The best cut the
+   worst rising overshoot at tt from 70.8 to 37.7 % (schematic) and the settling from 4.1 to
+   1.8 us, but a 10 mV step kept 30 % or more at every variant, since its excess (0.3 to
+   2.3 uA) barely clears the pull-up. Drawn, the push node left the extracted loop bench at tt
+   without a crossing: its operating point then depended on gmin through the trim's dump
+   nodes, which code 0 leaves held by gmin alone. None was adopted (doc/attempts); the row
+   step_overshoot is listed as out of reach, and step_settle is met.
 
 27. **The model slews at a constant rate; the transistors do not (open).** The model bench
    fits the output's source and sink currents from a transistor step across the output
