@@ -5,7 +5,8 @@ Each finding of the plan's review (R1 to R11), the two cases that held for the p
 findings of the first landing (V1 to V8), of revision 2 (W1 to W4) and of the review of the
 drawn core and the crossings (X1 to X13), and of the fresh review of the bias cell's change at
 ff_hot (B1 to B3), and of the fresh review of the output stage in large signal (the floor on
-MN and the slew-boost plan, F1 to F7), has one line below, with the run or test that answers it and its result now. The figures of the signed-off
+MN and the slew-boost plan, F1 to F7, and of a push device driven by the floor, P1 to P6,
+which was not adopted), has one line below, with the run or test that answers it and its result now. The figures of the signed-off
 rows are in the results table of README.md, written by ``make results`` from the last
 ``signoff run``, and a line here names the row rather than repeating its figure. Other runs are
 ``signoff sim signoff/refbuf.toml BENCH --corner C`` on this tree. "ext" is a figure from the
@@ -275,8 +276,8 @@ H(s) fitted to the extracted core at that corner, and the model simulated in Ica
      - met with MDL's pre-bias: the lowest reading at each corner, which includes the gap, is 11.9 uA.
    * - F4
      - The floor under mismatch: 60 samples at tt give 18.2 +- 3.3 uA at 1.1 V with the plan's single 2.5 um slice, lowest 11.8 uA.
-     - none in CI: the floor bench runs without mismatch
-     - open. The drawn floor has a 2 um slice; a mismatch run of the floor bench is not part of this landing.
+     - floor over 30 mismatch samples at tt and ss_cold (sch, row ab_floor_n_seeds)
+     - confirmed at ss_cold: 7.0 uA at worst (sample 18, 1.1 V), 14 of 60 readings under 10 uA; at tt 14.3 uA at worst. Listed in signoff/pending; a wider slice would load o3.
    * - F5
      - The 3 mA peak supply limit fails on the rising large step if the boost also sources: Mf alone must average 2.8 mA to settle in 1.7 us.
      - budget only; the boost is not built
@@ -289,6 +290,30 @@ H(s) fitted to the extracted core at that corner, and the model simulated in Ica
      - The idle clamp adds 5.3 to 7.1 fF to o3, not 3 fF, about 20 % of o3.
      - loop and loopl at the five corners, sch and ext (doc/layout.md)
      - C3 removed to make room; gm_range at ff_cold 11.19 dB (11.69 before), loc_pm at ff_cold 31.2 deg (38.1 before), both met (design notes, item 25).
+   * - P1
+     - The push path breaks the floor at ss_cold: MP2 needs push near 0.5 V, below o3 at MN's floor, so MCF loses its drain voltage and o3 follows push down (MN 0.02 uA at 1.1 V).
+     - floor at ss_cold with the push path (sch, review's runs)
+     - not adopted (doc/attempts/step_overshoot_3_push_node.md); the floor stands without the push path.
+   * - P2
+     - Peak supply current on the 0.7 to 1.1 V step at 12 nF: 5.88 mA at ff_cold, 3.93 mA at tt, with MP2 unbounded once push nears vss.
+     - bigstep with the push path (sch, review's runs)
+     - not adopted, as P1.
+   * - P3
+     - The 0.7 to 1.1 V step at ss_hot, 12 nF, takes 4.31 us, with 111 mV of overshoot and alternating MP2 and MN pulses.
+     - bigstep with the push path (sch, review's runs)
+     - not adopted, as P1.
+   * - P4
+     - The same step at ss_cold takes 2.88 us, 4 % inside a 3 us bound.
+     - bigstep with the push path (sch, review's runs)
+     - not adopted, as P1.
+   * - P5
+     - MP2 fires nearly fully even on a 10 mV edge (764 uA at ss_cold), so its pulse does not scale with the step.
+     - stepsweep probes with the push path (sch, review's runs)
+     - not adopted, as P1; step_overshoot stays out of reach.
+   * - P6
+     - MN is cut fully off on the large rising step at every corner, with shoot-through at the end of the slew (ff_cold, MN 5.26 mA with MP2 0.63 mA).
+     - bigstep with the push path (sch, review's runs)
+     - not adopted, as P1. Without the push path no row bounds MN on the large step.
 
 CI times
 --------
