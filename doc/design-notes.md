@@ -264,7 +264,10 @@ the leaves with the sizes named in the entry).
      stays short. As extracted, gm_range at ff_cold reads 11.19 dB against 11.69 dB without
      the floor (loop, extracted, 12 nF).
    The floor reads 11.9 to 37 uA at the five corners (floor bench, schematic; least at
-   ss_cold, 1.1 V) and at least 10.6 uA at the crossings (fs_cold_lo, 1.1 V). In the layout,
+   ss_cold, 1.1 V) and at least 10.6 uA at the crossings (fs_cold_lo, 1.1 V). Over 30
+   mismatch samples it keeps 14.3 uA at tt but falls to 7.0 uA at ss_cold (row
+   ab_floor_n_seeds, open): MNS at W=2 L=0.15 carries about 9 mV of threshold mismatch, which
+   in weak inversion moves the floor by about a quarter, and a wider slice would load o3. In the layout,
    the first draw shorted out, o3, ibr and the clamp node together: the P row was placed
    from the old last track (o2), so the new tracks ran under the P row's terminals. The P
    row now starts above the last track of the channel.
