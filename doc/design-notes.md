@@ -267,7 +267,12 @@ the leaves with the sizes named in the entry).
    ss_cold, 1.1 V) and at least 10.6 uA at the crossings (fs_cold_lo, 1.1 V). Over 30
    mismatch samples it keeps 14.3 uA at tt but falls to 7.0 uA at ss_cold (row
    ab_floor_n_seeds, open): MNS at W=2 L=0.15 carries about 9 mV of threshold mismatch, which
-   in weak inversion moves the floor by about a quarter, and a wider slice would load o3. In the layout,
+   in weak inversion moves the floor by about a quarter, and a wider slice would load o3.
+   Raising the reference instead (MPF at W=3.5, 3.7 uA) held 10.1 uA at ss_cold over the
+   samples, but it parked the clamp node higher, and at ff_hot MCF then conducted at rest:
+   its gm in parallel with o3's 1.3 MOhm took adc to 75.4 dB and pm_12n to 24.3 deg (loop,
+   extracted). MCF's rest current, 3 nA at ff_hot with MPF at W=2, already costs about a
+   tenth of o3's resistance there; that margin has not been run with mismatch. In the layout,
    the first draw shorted out, o3, ibr and the clamp node together: the P row was placed
    from the old last track (o2), so the new tracks ran under the P row's terminals. The P
    row now starts above the last track of the channel.
@@ -299,4 +304,18 @@ the leaves with the sizes named in the entry).
    5.07 us for the transistors (model bench, extracted), 59 % apart. The transistors' rising
    edge speeds up over 1.5 us as o1 winds down, then overshoots by 129 mV (item 26), which a
    rate limit does not show. The row model_big is in signoff/pending.
+
+28. **A slew boost on out cannot shorten the rising edge (open).** A first cut of the boost
+   (a window comparator on inp and inn from one lvt pair in weak inversion at 0.5 uA, each
+   side firing at a current ratio of 3, about 42 to 53 mV over the corners, and driving a
+   PMOS source and an NMOS sink on out through mirror chains; 32 devices, schematic only) was
+   simulated on the schematic core in a scratch copy and not kept. The falling edge of the
+   0.7 to 1.1 V step at 12 nF settled in 1.23 to 1.63 us (4.70 us without the boost at tt),
+   but the rising edge still took 3.78 to 4.68 us, the supply peaked at 3.05 mA at tt and
+   3.58 mA at ff_cold, and the boost drew 1.67 uA at rest at ff_hot through its output PMOS's
+   leakage (bigstep and a block bench, schematic, tt, ss_cold, ff_cold; rest current at the
+   five corners). Behavioural boosts of up to 5 mA gave the same 4.1 to 4.7 us rise: while
+   out lags, stage 1 winds o1 down at its slew rate whatever the output current, and o1
+   recovers only through stage 1 (item 26). The boost therefore waits for a source path
+   driven from the chain, and it is listed in signoff/pending as not built.
 
