@@ -85,6 +85,7 @@ Typical is tt.
 | step overshoot (project) | steps of 10 to 100 mV inward and back, 400 pF and 12 nF, 0.7 and 1.1 V | % of the step | <= 10 | stepsweep | ext | step_overshoot |
 | step settling to 0.1 % of the step (project) | as above | us | <= 8 | stepsweep | ext | step_settle |
 | sink device's floor on a rising 10 mV edge (project) | 12 nF, 0.7 and 1.1 V | uA | >= 10 | floor | sch | ab_floor_n |
+| the same over 30 mismatch samples (project) | tt and ss_cold | uA | >= 10 | floor | sch | ab_floor_n_seeds |
 | model's large-step settling against the transistors' (project) | 0.7 to 1.1 V and back, 12 nF | % | <= 20 | model | model | model_big |
 | ripple at rest (project) | after both supply ramps and the large step | uV | <= 10 | powerup, powerfast, bigstep | ext | start_ripple, fast_ripple, big_ripple |
 | supply rejection (stretch) | 100 kHz, 400 pF | dB | >= 40 | psrr | ext | psrr |
@@ -171,6 +172,8 @@ figures at each corner are in the README's results table.
   400 pF overshoot by 12 % or less, and every step settles within 5.1 us (row step_settle).
   The rising edge is sourced by Mf, whose gate winds down while stage 1 charges Cm (design
   notes, item 26).
+- Over 30 mismatch samples at ss_cold the sink device's floor on a rising 10 mV edge falls
+  to 7.0 uA against the project's 10 uA (row ab_floor_n_seeds); at tt it keeps 14.3 uA.
 - The model's step across the output range at 12 nF settles 59 % faster than the
   transistors' at tt (project row model_big), because it does not show that overshoot.
 - At the crossing corners, which CI does not run, three rows fall just short: the stage-1
