@@ -46,18 +46,9 @@ proc settle_time {t vout ta tb band} {
         if {$ti > $ta && $ti < $tb} { lappend pts $ti $vi }
     }
     lappend pts $tb $final
-    # Back from the window's end (where out = final): the last point outside the band; the
-    # output enters the band on the segment that follows it.
-    for {set j [expr {[llength $pts] - 4}]} {$j >= 0} {incr j -2} {
-        lassign [lrange $pts $j $j+3] tj vj tk vk
-        set ej [expr {$vj - $final}]
-        if {abs($ej) <= $band} continue
-        set edge [expr {$ej > 0 ? $band : -$band}]
-        set ek [expr {$vk - $final}]
-        set tin [expr {$tj + ($edge - $ej) / ($ek - $ej) * ($tk - $tj)}]
-        return [list [expr {$tin - $ta}] [expr {$tin <= $tb - 0.1 * ($tb - $ta)}]]
-    }
-    return {0.0 1}
+    set tin [band_entry $pts $final $band]
+    if {$tin eq ""} { return {0.0 1} }
+    return [list [expr {$tin - $ta}] [expr {$tin <= $tb - 0.1 * ($tb - $ta)}]]
 }
 
 set path [wave_file scripts/settle.tcl settle.dat]

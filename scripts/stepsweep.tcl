@@ -85,18 +85,9 @@ proc judge {t vout ta tb size direction} {
     }
     set overshoot [expr {$peak / $size}]
 
-    # Back from the window's end, where out = final: the output enters the band on the
-    # segment after the last point outside it.
-    for {set j [expr {[llength $pts] - 4}]} {$j >= 0} {incr j -2} {
-        lassign [lrange $pts $j $j+3] tj vj tk vk
-        set ej [expr {$vj - $final}]
-        if {abs($ej) <= $band} continue
-        set edge [expr {$ej > 0 ? $band : -$band}]
-        set ek [expr {$vk - $final}]
-        set tin [expr {$tj + ($edge - $ej) / ($ek - $ej) * ($tk - $tj)}]
-        return [list $overshoot [expr {$tin - $ta}] [expr {$tin <= $tb - 0.1 * ($tb - $ta)}]]
-    }
-    return [list $overshoot 0.0 1]
+    set tin [band_entry $pts $final $band]
+    if {$tin eq ""} { return [list $overshoot 0.0 1] }
+    return [list $overshoot [expr {$tin - $ta}] [expr {$tin <= $tb - 0.1 * ($tb - $ta)}]]
 }
 
 set path [wave_file scripts/stepsweep.tcl stepsweep.dat]

@@ -104,6 +104,21 @@ proc edges {t vin} {
 }
 
 # The file named on the command line, else the bench's own file in SIGNOFF_DIR.
+# The moment that the points {t v t v ...}, which end at the window's end where out equals
+# final, enter the band of half-width band round final for good: the output enters it on the
+# segment after the last point outside it. Empty when no point lies outside.
+proc band_entry {pts final band} {
+    for {set j [expr {[llength $pts] - 4}]} {$j >= 0} {incr j -2} {
+        lassign [lrange $pts $j $j+3] tj vj tk vk
+        set ej [expr {$vj - $final}]
+        if {abs($ej) <= $band} continue
+        set edge [expr {$ej > 0 ? $band : -$band}]
+        set ek [expr {$vk - $final}]
+        return [expr {$tj + ($edge - $ej) / ($ek - $ej) * ($tk - $tj)}]
+    }
+    return {}
+}
+
 proc wave_file {script default} {
     global argc argv env
     if {$argc > 1} { fail "usage: tclsh $script ?FILE?" }
