@@ -118,3 +118,36 @@ proc write {name rows {header {time v(inp) v(out)}}} {
     spit $path [join $lines \n]\n
     return $path
 }
+
+# Unit step responses, as command prefixes taking the time since the edge
+proc first_order {tau} {
+    list apply {{tau t} { expr {1.0 - exp(-$t / $tau)} }} $tau
+}
+
+proc second_order {zeta fn} {
+    list apply {{zeta wn t} {
+        set k [expr {sqrt(1.0 - $zeta ** 2)}]
+        expr {1.0 - exp(-$zeta * $wn * $t) / $k * sin($wn * $k * $t + acos($zeta))}
+    }} $zeta [expr {2 * acos(-1) * $fn}]
+}
+
+# The last time |1 - y| exceeds 1e-3, searched back from tmax (where it must be inside): a
+# 0.1 ns scan finds the last excursion, bisection its end. In us.
+proc exact_ts {y tmax} {
+    set outside {{y t} { expr {abs(1.0 - [{*}$y $t]) > 1e-3} }}
+    if {[apply $outside $y $tmax]} { error "y is outside the band at $tmax" }
+    set t $tmax
+    while {![apply $outside $y $t]} { set t [expr {$t - 1e-10}] }
+    set lo $t
+    set hi [expr {$t + 1e-10}]
+    for {set i 0} {$i < 40} {incr i} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[apply $outside $y $mid]} { set lo $mid } else { set hi $mid }
+    }
+    return [expr {$lo * 1e6}]
+}
+
+# The envelope's settling time for an underdamped second order, from where exact_ts searches.
+proc envelope_ts {zeta fn} {
+    expr {log(1.0 / (1e-3 * sqrt(1.0 - $zeta ** 2))) / ($zeta * 2 * acos(-1) * $fn)}
+}

@@ -38,10 +38,6 @@ proc input {v0 v1 t} {
     expr {$v1 + ($v0 - $v1) * ($t - $t2) / $rise}
 }
 
-proc first_order {tau} {
-    list apply {{tau t} { expr {1.0 - exp(-$t / $tau)} }} $tau
-}
-
 # A level as a dict: response y from the edge's 50 % time, error e (V) against the input,
 # and a sine of amplitude a (V) and frequency f on top
 proc level {tau e a {f 1e6}} {

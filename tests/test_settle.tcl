@@ -19,17 +19,6 @@ set w1 [expr {($te2 - 0.1e-6 - $te1) * 1e6}]   ;# the windows of the edges (us)
 set w2 [expr {($tend - $te2) * 1e6}]
 set ln1000 [expr {log(1000.0)}]
 
-# Unit step responses, as command prefixes taking the time since the edge.
-proc first_order {tau} {
-    list apply {{tau t} { expr {1.0 - exp(-$t / $tau)} }} $tau
-}
-proc second_order {zeta fn} {
-    list apply {{zeta wn t} {
-        set k [expr {sqrt(1.0 - $zeta ** 2)}]
-        expr {1.0 - exp(-$zeta * $wn * $t) / $k * sin($wn * $k * $t + acos($zeta))}
-    }} $zeta [expr {2 * acos(-1) * $fn}]
-}
-
 # Time points: 0 and 1 ps, then the steps over and over, and the input's corners as
 # ngspice's breakpoints.
 proc grid {steps} {
@@ -64,27 +53,6 @@ proc wave {v0 dv y1 y2 {grid ""}} {
         if {$t > $te2} { set out [expr {$out - $dv * [{*}$y2 [expr {$t - $te2}]]}] }
         list $t [input $v0 $dv $t] $out
     }
-}
-
-# The last time |1 - y| exceeds 1e-3, searched back from tmax (where it must be inside): a
-# 0.1 ns scan finds the last excursion, bisection its end. In us.
-proc exact_ts {y tmax} {
-    set outside {{y t} { expr {abs(1.0 - [{*}$y $t]) > 1e-3} }}
-    if {[apply $outside $y $tmax]} { error "y is outside the band at $tmax" }
-    set t $tmax
-    while {![apply $outside $y $t]} { set t [expr {$t - 1e-10}] }
-    set lo $t
-    set hi [expr {$t + 1e-10}]
-    for {set i 0} {$i < 40} {incr i} {
-        set mid [expr {($lo + $hi) / 2}]
-        if {[apply $outside $y $mid]} { set lo $mid } else { set hi $mid }
-    }
-    return [expr {$lo * 1e6}]
-}
-
-# The envelope's settling time for an underdamped second order, from where exact_ts searches.
-proc envelope_ts {zeta fn} {
-    expr {log(1.0 / (1e-3 * sqrt(1.0 - $zeta ** 2))) / ($zeta * 2 * acos(-1) * $fn)}
 }
 
 proc near {x ref {rel 0.01}} {
