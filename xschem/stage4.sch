@@ -134,17 +134,19 @@ C {devices/lab_pin.sym} 1320 110 0 1 {name=l53 sig_type=std_logic lab=o3}
 C {devices/lab_pin.sym} 1280 80 0 0 {name=l54 sig_type=std_logic lab=clamp}
 C {devices/lab_pin.sym} 1320 80 0 1 {name=l55 sig_type=std_logic lab=vss}
 T {floor on MN: MNS reads a slice of MN, MNC holds its drain
-at out less one Vgs, so MN / MNS keeps one ratio at both levels;
-MPF sets the floor, MCF lifts o3 when MNS falls below it} 760 -330 0 0 0.25 0.25 {}
-T {MNS nfet_01v8 W=2.5 L=0.15: MN's finger length, k = 4.8
+at out less one Vgs, so MN / MNS keeps nearly one ratio at both
+levels; MPF sets the floor, MCF lifts o3 when MNS falls below it} 760 -330 0 0 0.25 0.25 {}
+T {MNS nfet_01v8 W=2 L=0.15: MN's finger length, k = 6;
+wider loads o3, where gm_range at ff_cold is tight
 MNC nfet_01v8_lvt W=2 L=0.5: low Vgs keeps MNS saturated
-at out = 0.7 V; the floor's one ratio tracks out
-MPF pfet_01v8_lvt W=2 L=4: a copy of MRP, ibr (~2.1 uA)
+at out = 0.7 V
+MPF pfet_01v8_lvt W=2 L=4: a copy of MRP on ibr (~2.1 uA);
+more parks the clamp node so high that MCF conducts at ff_hot
 MCF nfet_01v8 W=2 L=0.15: sources M3C's excess on a rising
-edge; at rest its gate sits one Vgs of MDL (~0.4 V) up,
-still ~0.3 V under its source, so the clamp starts closer
-MDL nfet_01v8 W=1 L=1: that level shift, MCF's own type
-CF 2.2 x 2.2 um MIM (~10 fF): dominant pole of the clamp
+edge; at rest its gate sits about 0.25 V over o3, under its
+threshold (3 nA at ff_hot), so the clamp starts closer
+MDL nfet_01v8 W=0.5 L=4: that level shift, MCF's own type
+CF 1.2 x 1.2 um MIM (~3 fF): dominant pole of the clamp
 loop; without it the loop rings at ~600 MHz while clamped} 1000 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 80 0 0 {name=MDL
 L=4
