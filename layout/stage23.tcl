@@ -109,7 +109,7 @@ proc draw_stages {x0 top y_o1} {
     tap_ring ntap [expr {$x1 - 1.8}] -1.8 [expr {$x2 + 1.8}] [expr {$y2 + 1.8}]
     tie $x1 $x2 0
     lappend terms(o3) {*}[dict get $mn gate]
-    lappend risers [lindex [dict get $mn gate] 0]
+    lappend ::risers [lindex [dict get $mn gate] 0]
     set right [expr {$x2 + 2.3}]
 
     # channel, then the P row above it with its diffusions aligned on the gate side
