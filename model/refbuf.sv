@@ -3,10 +3,9 @@
 // Real-number model of the silrefdrive buffer for chip simulation. The open-loop gain from
 // inp - inn plus the trimmed offset to out is the thesis H(s) with the o3 pole added, cut into
 // three sections (dominant pole, complex pair with the zero, o3 pole) that each advance every
-// TSTEP by the bilinear transform. In large signal the output stage's current limits, raised by
-// the slew boost past its threshold, bound out's rate of change to I/CL each way. out is clamped
-// to VOUT_MIN .. min(VOUT_MAX, vdd), and the dominant section is held to the same range and rate
-// so that it cannot wind up while out is limited.
+// TSTEP by the bilinear transform. In large signal the output stage's currents bound out's
+// rate, the source's either fixed or a square law on how far the dominant section (o1) has
+// wound above out, and out is clamped to VOUT_MIN .. min(VOUT_MAX, vdd).
 module refbuf_model #(
     parameter real TSTEP    = 1.0e-9,
     // rough tt figures at 12 nF; the model bench overrides them with its fit
@@ -22,11 +21,14 @@ module refbuf_model #(
     parameter real VOS0_MV  = 0.0,
     parameter real LSB_MV   = 0.398,
     // output stage and slew boost, all off by default; the model bench fits the stage's currents
-    parameter real I_SOURCE_MA        = 0.0,
-    parameter real I_SINK_MA          = 0.0,
-    parameter real BOOST_THRESHOLD_MV = 50.0,
-    parameter real BOOST_SOURCE_MA    = 0.0,
-    parameter real BOOST_SINK_MA      = 0.0,
+    parameter real I_SOURCE_MA         = 0.0,
+    parameter real I_SINK_MA           = 0.0,
+    parameter real SOURCE_REST_MA      = 0.0,
+    parameter real SOURCE_OVERDRIVE_MV = 100.0,
+    parameter real WIND_VUS            = 0.0,
+    parameter real BOOST_THRESHOLD_MV  = 50.0,
+    parameter real BOOST_SOURCE_MA     = 0.0,
+    parameter real BOOST_SINK_MA       = 0.0,
     // swing limits of MN and Mf, not characterised
     parameter real VOUT_MIN = 0.1,
     parameter real VOUT_MAX = 1.7,
@@ -50,11 +52,27 @@ module refbuf_model #(
     // carries no C_L.
     //
     // Large signal: with e = inp - inn and th = BOOST_THRESHOLD_MV, out rises by at most
-    // (I_SOURCE + i_boost_source) / CL and falls by at most (I_SINK + i_boost_sink) / CL, where
+    // (i_source + i_boost_source) / CL and falls by at most (I_SINK + i_boost_sink) / CL, where
     //   i_boost_source = BOOST_SOURCE min(1, max(0, (e - th) / th))
     //   i_boost_sink   = BOOST_SINK   min(1, max(0, (-e - th) / th))
     // The boost starts at the threshold and is full at twice it. A limit of 0 mA leaves that
-    // direction free, whatever the boost.
+    // direction free, whatever the boost. The dominant section y falls by at most the sink's
+    // rate, so that it cannot wind up on that side, and it is held to out's range.
+    //
+    // With SOURCE_REST_MA = 0, i_source = I_SOURCE and y rises by at most out's rate too.
+    // With SOURCE_REST_MA > 0, y stands for o1 as seen from out and Mf's current follows o1's
+    // excursion w = y - out as a square law, up to its full current (0 for w < -V_ov):
+    //   i_source = min(I_SOURCE, SOURCE_REST (1 + w / V_ov)^2),  V_ov = SOURCE_OVERDRIVE
+    // y then rises by at most WIND_VUS (stage 1's current into Cm) and stays within w_full of
+    // out, where Mf reaches I_SOURCE (o1 at its rail):
+    //   w_full = V_ov (sqrt(I_SOURCE / SOURCE_REST) - 1)
+    // out follows y through the pair and the o3 pole, so w_full is kept at twice their lag at
+    // I_SOURCE / CL or more. Otherwise an Mf that starts near its full current would hold out
+    // to the rate at which the chain can follow y.
+    //
+    // On a long rising edge y runs ahead at WIND_VUS and out speeds up as Mf turns on. When out
+    // arrives, y is far above it, and out runs past until y has come back at the sink's rate
+    // or less. Note that the range hold on y shrinks Mf's excursion near the top of the range.
     real pi;
     real a_dc, w_3db, w_o, w_z1, w_p3;
     bit  has_dominant, has_pair, has_o3;
@@ -66,7 +84,8 @@ module refbuf_model #(
 
     // limits as volts a step
     real source_step, sink_step, boost_source_step, boost_sink_step, boost_threshold;
-    bit  has_source_limit, has_sink_limit;
+    real source_rest_step, wind_step, overdrive, full_excursion;
+    bit  has_source_limit, has_sink_limit, has_source_law;
 
     // state, one and two steps back
     real dominant_in, dominant_out;
@@ -79,7 +98,7 @@ module refbuf_model #(
 
     // Parameters and coefficients
     task automatic setup();
-        real k, a1, a2, b1, d0;
+        real k, a1, a2, b1, d0, chain_delay;
         pi = 4.0 * $atan(1.0);
         k = 2.0 / TSTEP;
 
@@ -94,6 +113,10 @@ module refbuf_model #(
         if (I_SOURCE_MA < 0.0 || I_SINK_MA < 0.0 || BOOST_SOURCE_MA < 0.0 || BOOST_SINK_MA < 0.0
             || BOOST_THRESHOLD_MV <= 0.0)
             $fatal(1, "refbuf_model: currents must be >= 0 and BOOST_THRESHOLD_MV > 0");
+        if (SOURCE_REST_MA < 0.0 || (SOURCE_REST_MA > 0.0 && (I_SOURCE_MA < SOURCE_REST_MA
+            || SOURCE_OVERDRIVE_MV <= 0.0 || WIND_VUS <= 0.0)))
+            $fatal(1, "refbuf_model: with SOURCE_REST_MA, I_SOURCE_MA must be at least as %s",
+                   "large and SOURCE_OVERDRIVE_MV and WIND_VUS positive");
 
         a_dc = 10.0 ** (ADC_DB / 20.0);
         w_3db = 2.0 * pi * F3DB_HZ;
@@ -129,6 +152,9 @@ module refbuf_model #(
             o3_g = 1.0 / (k / w_p3 + 1.0);
         end
 
+        // how far the pair and the o3 pole lag a slow ramp
+        chain_delay = (has_pair ? a1 - b1 : 0.0) + (has_o3 ? 1.0 / w_p3 : 0.0);
+
         // I TSTEP / CL
         source_step = 1.0e-3 * I_SOURCE_MA * TSTEP / CL;
         sink_step = 1.0e-3 * I_SINK_MA * TSTEP / CL;
@@ -137,6 +163,17 @@ module refbuf_model #(
         boost_threshold = 1.0e-3 * BOOST_THRESHOLD_MV;
         has_source_limit = I_SOURCE_MA > 0.0;
         has_sink_limit = I_SINK_MA > 0.0;
+
+        // Mf's square law
+        has_source_law = SOURCE_REST_MA > 0.0;
+        source_rest_step = 1.0e-3 * SOURCE_REST_MA * TSTEP / CL;
+        wind_step = 1.0e6 * WIND_VUS * TSTEP;
+        overdrive = 1.0e-3 * SOURCE_OVERDRIVE_MV;
+        if (has_source_law) begin
+            full_excursion = overdrive * ($sqrt(I_SOURCE_MA / SOURCE_REST_MA) - 1.0);
+            if (full_excursion < 2.0 * chain_delay * source_step / TSTEP)
+                full_excursion = 2.0 * chain_delay * source_step / TSTEP;
+        end
     endtask
 
     // Offset against the trim code: code +k moves out - inp by +k LSB, trim_sign = 1 negative
@@ -171,7 +208,7 @@ module refbuf_model #(
     // loop one step late, which adds w TSTEP of phase (0.36 deg at 1 MHz with 1 ns). The step
     // is written out in line because Icarus spends more on a function call than on the step.
     initial begin
-        real x, y, z, v, e, boost, rise, fall;
+        real x, y, z, v, e, u, boost_up, boost_down, rise, fall;
         setup();
         trim_seen = {trim_sign, trim};
         update_offset();
@@ -199,25 +236,38 @@ module refbuf_model #(
                     x = 0.0;
                 end
 
-                // current limits and boost; the boost senses the pins, without the trim
+                // boost; it senses the pins, without the trim
                 e = inp - inn;
                 if (e != e) e = 0.0;
-                boost = (e - boost_threshold) / boost_threshold;
-                boost = (boost < 0.0) ? 0.0 : (boost > 1.0) ? 1.0 : boost;
-                rise = source_step + boost_source_step * boost;
-                boost = (-e - boost_threshold) / boost_threshold;
-                boost = (boost < 0.0) ? 0.0 : (boost > 1.0) ? 1.0 : boost;
-                fall = sink_step + boost_sink_step * boost;
+                boost_up = (e - boost_threshold) / boost_threshold;
+                boost_up = (boost_up < 0.0) ? 0.0 : (boost_up > 1.0) ? 1.0 : boost_up;
+                boost_down = (-e - boost_threshold) / boost_threshold;
+                boost_down = (boost_down < 0.0) ? 0.0 : (boost_down > 1.0) ? 1.0 : boost_down;
+                fall = sink_step + boost_sink_step * boost_down;
+                rise = source_step + boost_source_step * boost_up;
 
-                // dominant pole, held to the output's rate and range against wind-up
+                // dominant pole, held to its rates and to the output's range
                 if (has_dominant) y = dominant_c * dominant_out + dominant_g * (x + dominant_in);
                 else y = a_dc * x;
-                if (has_source_limit && y > dominant_out + rise) y = dominant_out + rise;
-                else if (has_sink_limit && y < dominant_out - fall) y = dominant_out - fall;
+                if (has_source_law) begin
+                    if (y > dominant_out + wind_step) y = dominant_out + wind_step;
+                    if (y > out + full_excursion) y = out + full_excursion;
+                end else if (has_source_limit && y > dominant_out + rise) begin
+                    y = dominant_out + rise;
+                end
+                if (has_sink_limit && y < dominant_out - fall) y = dominant_out - fall;
                 if (y < VOUT_MIN) y = VOUT_MIN;
                 else if (y > out_max) y = out_max;
                 dominant_in = x;
                 dominant_out = y;
+
+                // Mf on the excursion
+                if (has_source_law) begin
+                    u = 1.0 + (y - out) / overdrive;
+                    rise = source_rest_step * ((u > 0.0) ? u * u : 0.0);
+                    if (rise > source_step) rise = source_step;
+                    rise = rise + boost_source_step * boost_up;
+                end
 
                 // complex pair and zero
                 if (has_pair) z = pair_n0 * y + pair_n1 * pair_in1 + pair_n2 * pair_in2

@@ -4,26 +4,29 @@
 module tb_bigstep;
 
     // Model parameters, passed through as they are
-    parameter real TSTEP              = 1.0e-9;
-    parameter real ADC_DB             = 95.3;
-    parameter real F3DB_HZ            = 15.2;
-    parameter real FO_HZ              = 3.2e6;
-    parameter real Q                  = 0.7;
-    parameter real FZ1_HZ             = 20.0e6;
-    parameter real FP3_HZ             = 4.2e6;
-    parameter real CL                 = 12.0e-9;
-    parameter real CL_FIT             = 12.0e-9;
-    parameter real FO_EXP             = 0.5;
-    parameter real VOS0_MV            = 0.0;
-    parameter real LSB_MV             = 0.398;
-    parameter real I_SOURCE_MA        = 0.0;
-    parameter real I_SINK_MA          = 0.0;
-    parameter real BOOST_THRESHOLD_MV = 50.0;
-    parameter real BOOST_SOURCE_MA    = 0.0;
-    parameter real BOOST_SINK_MA      = 0.0;
-    parameter real VOUT_MIN           = 0.1;
-    parameter real VOUT_MAX           = 1.7;
-    parameter real IDD_UA             = 149.9;
+    parameter real TSTEP               = 1.0e-9;
+    parameter real ADC_DB              = 95.3;
+    parameter real F3DB_HZ             = 15.2;
+    parameter real FO_HZ               = 3.2e6;
+    parameter real Q                   = 0.7;
+    parameter real FZ1_HZ              = 20.0e6;
+    parameter real FP3_HZ              = 4.2e6;
+    parameter real CL                  = 12.0e-9;
+    parameter real CL_FIT              = 12.0e-9;
+    parameter real FO_EXP              = 0.5;
+    parameter real VOS0_MV             = 0.0;
+    parameter real LSB_MV              = 0.398;
+    parameter real I_SOURCE_MA         = 0.0;
+    parameter real I_SINK_MA           = 0.0;
+    parameter real SOURCE_REST_MA      = 0.0;
+    parameter real SOURCE_OVERDRIVE_MV = 100.0;
+    parameter real WIND_VUS            = 0.0;
+    parameter real BOOST_THRESHOLD_MV  = 50.0;
+    parameter real BOOST_SOURCE_MA     = 0.0;
+    parameter real BOOST_SINK_MA       = 0.0;
+    parameter real VOUT_MIN            = 0.1;
+    parameter real VOUT_MAX            = 1.7;
+    parameter real IDD_UA              = 149.9;
 
     // Input on the transistor deck's time axis: V_LOW, up to V_HIGH at T_RISE and back at
     // T_FALL, each edge a ramp of EDGE centred on its time
@@ -45,8 +48,10 @@ module tb_bigstep;
         .TSTEP(TSTEP), .ADC_DB(ADC_DB), .F3DB_HZ(F3DB_HZ), .FO_HZ(FO_HZ), .Q(Q),
         .FZ1_HZ(FZ1_HZ), .FP3_HZ(FP3_HZ), .CL(CL), .CL_FIT(CL_FIT), .FO_EXP(FO_EXP),
         .VOS0_MV(VOS0_MV), .LSB_MV(LSB_MV), .I_SOURCE_MA(I_SOURCE_MA), .I_SINK_MA(I_SINK_MA),
-        .BOOST_THRESHOLD_MV(BOOST_THRESHOLD_MV), .BOOST_SOURCE_MA(BOOST_SOURCE_MA),
-        .BOOST_SINK_MA(BOOST_SINK_MA), .VOUT_MIN(VOUT_MIN), .VOUT_MAX(VOUT_MAX), .IDD_UA(IDD_UA)
+        .SOURCE_REST_MA(SOURCE_REST_MA), .SOURCE_OVERDRIVE_MV(SOURCE_OVERDRIVE_MV),
+        .WIND_VUS(WIND_VUS), .BOOST_THRESHOLD_MV(BOOST_THRESHOLD_MV),
+        .BOOST_SOURCE_MA(BOOST_SOURCE_MA), .BOOST_SINK_MA(BOOST_SINK_MA), .VOUT_MIN(VOUT_MIN),
+        .VOUT_MAX(VOUT_MAX), .IDD_UA(IDD_UA)
     ) model (
         .inp(inp), .inn(out), .vdd(1.8), .trim_sign(1'b0), .trim(5'd0), .rst_n(rst_n),
         .out(out), .idd_ua(idd_ua)

@@ -28,6 +28,13 @@ module tb_refbuf;
     localparam real REF_BOOST_THRESHOLD_MV = 50.0;
     localparam real REF_BOOST_SOURCE_MA    = 1.0;
     localparam real REF_BOOST_SINK_MA      = 2.0;
+    localparam real REF_LAW_REST_MA        = 0.06;
+    localparam real REF_LAW_OVERDRIVE_MV   = 100.0;
+    localparam real REF_LAW_WIND_VUS       = 0.4;
+    localparam real REF_LAW_FULL_MA        = 3.0;
+    localparam real REF_LAW_SINK_MA        = 4.0;
+    localparam real REF_FAST_REST_MA       = 2.0;
+    localparam real REF_FAST_OVERDRIVE_MV  = 20.0;
 
     // What the models are given
     parameter real POLE_ADC_DB  = REF_POLE_ADC_DB;
@@ -50,6 +57,13 @@ module tb_refbuf;
     parameter real BOOST_THRESHOLD_MV = REF_BOOST_THRESHOLD_MV;
     parameter real BOOST_SOURCE_MA    = REF_BOOST_SOURCE_MA;
     parameter real BOOST_SINK_MA      = REF_BOOST_SINK_MA;
+    parameter real LAW_REST_MA        = REF_LAW_REST_MA;
+    parameter real LAW_OVERDRIVE_MV   = REF_LAW_OVERDRIVE_MV;
+    parameter real LAW_WIND_VUS       = REF_LAW_WIND_VUS;
+    parameter real LAW_FULL_MA        = REF_LAW_FULL_MA;
+    parameter real LAW_SINK_MA        = REF_LAW_SINK_MA;
+    parameter real FAST_REST_MA       = REF_FAST_REST_MA;
+    parameter real FAST_OVERDRIVE_MV  = REF_FAST_OVERDRIVE_MV;
 
     // Tolerances, relative. The loop closes one model step late, which raises the overshoot
     // by 1.5 to 2.5 % of itself; a factor of 2 on any hand value moves a figure far more.
@@ -61,8 +75,13 @@ module tb_refbuf;
     localparam real LEVEL_V           = 0.9;
     localparam real RANGE_LOW_V       = 0.7;
     localparam real RANGE_HIGH_V      = 1.1;
+    localparam real LAW_LOW_V         = 0.2;
+    localparam real LAW_HIGH_V        = 1.2;
     localparam real SLEW_TOL          = 0.002;
     localparam real HALF_BOOST_TOL    = 0.005;
+    localparam real LAW_TOL           = 0.01;
+    localparam int  LAW_CHECK_STEPS   = 500;
+    localparam int  LAW_CHECKS        = 4;
 
     // Leaving a slew, the dominant section runs ahead of out by the rate times the chain's
     // lag, which overshoots these steps by 1 to 3 %. Left free, it would wind up and overshoot
@@ -78,9 +97,9 @@ module tb_refbuf;
 
     // ---- Stimulus and models ------------------------------------------------------------
 
-    real  step_in, main_in, vdd_step, vdd_main, slew_in, boost_in;
-    real  out_pole, out_pair, out_load, out_main, out_slew, out_boost;
-    real  idd_pole, idd_pair, idd_load, idd_main, idd_slew, idd_boost;
+    real  step_in, main_in, vdd_step, vdd_main, slew_in, boost_in, law_in, fast_in;
+    real  out_pole, out_pair, out_load, out_main, out_slew, out_boost, out_law, out_fast;
+    real  idd_pole, idd_pair, idd_load, idd_main, idd_slew, idd_boost, idd_law, idd_fast;
     logic rst_step_n, rst_main_n;
     logic trim_sign;
     logic [4:0] trim;
@@ -137,6 +156,27 @@ module tb_refbuf;
     ) model_boost (
         .inp(boost_in), .inn(out_boost), .vdd(vdd_step), .trim_sign(1'b0), .trim(5'd0),
         .rst_n(rst_step_n), .out(out_boost), .idd_ua(idd_boost)
+    );
+
+    // The default H(s) with Mf's square law on the source side
+    refbuf_model #(
+        .TSTEP(TSTEP), .CL(REF_SLEW_CL), .CL_FIT(REF_SLEW_CL), .VOS0_MV(0.0),
+        .I_SOURCE_MA(LAW_FULL_MA), .I_SINK_MA(LAW_SINK_MA), .SOURCE_REST_MA(LAW_REST_MA),
+        .SOURCE_OVERDRIVE_MV(LAW_OVERDRIVE_MV), .WIND_VUS(LAW_WIND_VUS)
+    ) model_law (
+        .inp(law_in), .inn(out_law), .vdd(vdd_step), .trim_sign(1'b0), .trim(5'd0),
+        .rst_n(rst_step_n), .out(out_law), .idd_ua(idd_law)
+    );
+
+    // Mf near its full current at rest. Its full excursion (4.5 mV) is less than the chain
+    // lags at the full rate, so out must still reach I_SOURCE / CL and go no faster.
+    refbuf_model #(
+        .TSTEP(TSTEP), .CL(REF_SLEW_CL), .CL_FIT(REF_SLEW_CL), .VOS0_MV(0.0),
+        .I_SOURCE_MA(LAW_FULL_MA), .I_SINK_MA(LAW_SINK_MA), .SOURCE_REST_MA(FAST_REST_MA),
+        .SOURCE_OVERDRIVE_MV(FAST_OVERDRIVE_MV), .WIND_VUS(LAW_WIND_VUS)
+    ) model_fast (
+        .inp(fast_in), .inn(out_fast), .vdd(vdd_step), .trim_sign(1'b0), .trim(5'd0),
+        .rst_n(rst_step_n), .out(out_fast), .idd_ua(idd_fast)
     );
 
     // ---- Checks and printing --------------------------------------------------------------
@@ -313,24 +353,36 @@ module tb_refbuf;
 
     // ---- Large signal: slew and boost -----------------------------------------------------
 
-    localparam int SLEW = 0, BOOST = 1;
+    localparam int SLEW = 0, BOOST = 1, LAW = 2, FAST = 3;
 
     // I/CL in V/us
     function automatic real slew_rate(input real current_ma);
         return 1.0e-3 * current_ma / REF_SLEW_CL * 1.0e-6;
     endfunction
 
+    function automatic real large_out(input int m);
+        case (m)
+            SLEW: return out_slew;
+            BOOST: return out_boost;
+            LAW: return out_law;
+            default: return out_fast;
+        endcase
+    endfunction
+
     // One step of model m to level_to. Its mean rate between the shares lo and hi of the step
     // must be expected_rate. With boost_ma > 0, the rate at the step where the error first
     // falls to 1.5 thresholds must be that of the stage plus boost_ma times the boost's ramp
-    // at that error, and base_ma is the stage's own current in the step's direction.
+    // at that error, and base_ma is the stage's own current in the step's direction. Out must
+    // not run past the level by more than WINDUP_SHARE of the step, or with wound set, it must.
     task automatic large_step(input string name, input int m, input real level_to,
                               input real lo, input real hi, input real expected_rate,
-                              input real base_ma, input real boost_ma, input integer steps);
+                              input real base_ma, input real boost_ma, input integer steps,
+                              input bit wound = 0);
         real start, swing, direction, v, previous, share, share_before, t_lo, t_hi, peak;
         real threshold, e, ramp, half_rate, half_expected, rate, overshoot_mv;
+        string bound;
 
-        start = (m == SLEW) ? out_slew : out_boost;
+        start = large_out(m);
         swing = level_to - start;
         direction = (swing > 0.0) ? 1.0 : -1.0;
         threshold = 1.0e-3 * REF_BOOST_THRESHOLD_MV;
@@ -342,13 +394,17 @@ module tb_refbuf;
         v = start;
         share = 0.0;
 
-        if (m == SLEW) slew_in = level_to;
-        else boost_in = level_to;
+        case (m)
+            SLEW: slew_in = level_to;
+            BOOST: boost_in = level_to;
+            LAW: law_in = level_to;
+            default: fast_in = level_to;
+        endcase
         for (integer k = 1; k <= steps; k++) begin
             previous = v;
             share_before = share;
             #(TSTEP * 1s);
-            v = (m == SLEW) ? out_slew : out_boost;
+            v = large_out(m);
             share = (v - start) / swing;
             if (t_lo < 0.0 && share >= lo)
                 t_lo = (k - 1 + (lo - share_before) / (share - share_before)) * TSTEP;
@@ -372,14 +428,46 @@ module tb_refbuf;
               $sformatf("%.5f V/us from %.0f to %.0f %% of the step, expected %.5f V/us",
                         rate, 100.0 * lo, 100.0 * hi, expected_rate));
         overshoot_mv = 1.0e3 * (peak - 1.0) * abs_real(swing);
-        check({name, "_overshoot"}, peak == peak && peak - 1.0 <= WINDUP_SHARE,
-              $sformatf("%.3f mV past the level, at most %.3f mV", overshoot_mv,
+        bound = wound ? "more than" : "at most";
+        check({name, "_overshoot"}, peak == peak && (peak - 1.0 <= WINDUP_SHARE) != wound,
+              $sformatf("%.3f mV past the level, %s %.3f mV", overshoot_mv, bound,
                         1.0e3 * WINDUP_SHARE * abs_real(swing)));
         if (boost_ma > 0.0)
             check({name, "_half_boost"}, half_expected > 0.0
                   && abs_real(half_rate - half_expected) <= HALF_BOOST_TOL * half_expected,
                   $sformatf("%.5f V/us at 1.5 thresholds, expected %.5f V/us", half_rate,
                             half_expected));
+    endtask
+
+    // Out's travel t after the start of a long rising edge of model_law, while stage 1 winds
+    // the dominant section at W and Mf follows R (1 + w/V)^2, before w reaches its full
+    // excursion: dw/dt = W - R (1 + w/V)^2 with w = 0 at the edge.
+    function automatic real law_travel(input real t);
+        real wind, rest, overdrive, a, u;
+        wind = 1.0e6 * REF_LAW_WIND_VUS;
+        rest = 1.0e-3 * REF_LAW_REST_MA / REF_SLEW_CL;
+        overdrive = 1.0e-3 * REF_LAW_OVERDRIVE_MV;
+        a = $sqrt(wind / rest);
+        u = a * $tanh(a * rest * t / overdrive + $atanh(1.0 / a));
+        return wind * t - overdrive * (u - 1.0);
+    endfunction
+
+    // model_law from RANGE_LOW_V to RANGE_HIGH_V, out's travel read against law_travel every
+    // LAW_CHECK_STEPS up to LAW_CHECKS of them, then left to settle
+    task automatic law_early();
+        real start, travel, expected;
+        start = out_law;
+        law_in = RANGE_HIGH_V;
+        for (int n = 1; n <= LAW_CHECKS; n++) begin
+            wait_steps(LAW_CHECK_STEPS);
+            travel = out_law - start;
+            expected = law_travel(n * LAW_CHECK_STEPS * TSTEP);
+            check($sformatf("law_early_%0d", n), abs_real(travel - expected) <= LAW_TOL * expected,
+                  $sformatf("%.3f mV after %.1f us, expected %.3f mV +- %.0f %%", 1.0e3 * travel,
+                            n * LAW_CHECK_STEPS * TSTEP * 1.0e6, 1.0e3 * expected,
+                            100.0 * LAW_TOL));
+        end
+        wait_steps(SETTLE_STEPS);
     endtask
 
     // Every model step: no NaN anywhere, the main output inside its clamp and at rest in reset
@@ -393,7 +481,8 @@ module tb_refbuf;
             hi = (vdd_main < REF_VOUT_MAX) ? vdd_main : REF_VOUT_MAX;
             monitor_samples++;
             if (out_pole != out_pole || out_pair != out_pair || out_load != out_load
-                || out_main != out_main || out_slew != out_slew || out_boost != out_boost)
+                || out_main != out_main || out_slew != out_slew || out_boost != out_boost
+                || out_law != out_law || out_fast != out_fast)
                 monitor_nan++;
             if (!(out_main >= REF_VOUT_MIN && out_main <= hi))
                 monitor_range++;
@@ -417,6 +506,8 @@ module tb_refbuf;
         main_in = LEVEL_V;
         slew_in = RANGE_LOW_V;
         boost_in = LEVEL_V;
+        law_in = RANGE_LOW_V;
+        fast_in = LAW_LOW_V;
         vdd_step = 1.8;
         vdd_main = 1.8;
         rst_step_n = 1'b0;
@@ -502,6 +593,15 @@ module tb_refbuf;
         large_step("boost_over_fall", BOOST, LEVEL_V, 0.1, 0.4,
                    slew_rate(REF_BOOST_BASE_MA + REF_BOOST_SINK_MA), REF_BOOST_BASE_MA,
                    REF_BOOST_SINK_MA, 12000);
+
+        // Mf's law: the early rising edge as worked out, the full current, the sink as before
+        law_early();
+        large_step("law_sink", LAW, LAW_LOW_V, 0.2, 0.8, slew_rate(REF_LAW_SINK_MA), 0.0, 0.0,
+                   6000);
+        large_step("law_full", LAW, LAW_HIGH_V, 0.4, 0.8, slew_rate(REF_LAW_FULL_MA), 0.0, 0.0,
+                   16000, 1);
+        large_step("law_fast", FAST, LAW_HIGH_V, 0.2, 0.8, slew_rate(REF_LAW_FULL_MA), 0.0, 0.0,
+                   8000);
 
         check("monitor", monitor_nan == 0 && monitor_range == 0 && monitor_reset == 0
               && monitor_samples > 50000,

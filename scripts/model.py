@@ -40,6 +40,13 @@ BAND_V = 1e-3
 SLEW_FROM = 0.2
 SLEW_TO = 0.8
 MIN_WAVE_ROWS = 100
+PEAK_RATE_WINDOW_S = 0.1e-6
+
+# Mf's square law, fitted on the rising edge up to SOURCE_FIT_TO of the step
+SOURCE_FIT_TO = 0.5
+SOURCE_FIT_POINTS = 200
+OVERDRIVE_MIN_V = 0.02
+SOURCE_RMS_MAX = 0.02
 
 FAILURE_RE = re.compile(
     r"(?im)^\s*(error|fatal)\b|error:|no convergence|singular matrix|timestep too small"
@@ -224,9 +231,11 @@ def settle_time(times, values, final):
     return times[j] + (edge - e) / (ek - e) * (times[j + 1] - times[j]) - times[0]
 
 
-def large_step(path):
+def large_step(path, fit_source=False):
     """Slew rates (V/us, SLEW_FROM to SLEW_TO of each edge) and settling times (us, to BAND_V) of
-    the step up and back in a bigstep file, with the input's levels and edge times."""
+    the step up and back in a bigstep file, with the input's levels and edge times. The rising
+    edge also gives its peak rate over PEAK_RATE_WINDOW_S, its overshoot and the time of its
+    peak, and with fit_source the terms of Mf's law (source_fit)."""
     t, vin, vout = read_wave(path)
     t_rise, t_fall = input_edges(path, t, vin)
     windows = {"rise": (t_rise, t_fall - GUARD_S), "fall": (t_fall, t[-1])}
@@ -263,8 +272,94 @@ def large_step(path):
             raise BenchError(f"{path}: the {edge} edge does not settle within {BAND_V * 1e3:g} mV "
                              f"before its last {REST_S * 1e6:g} us")
         figures[f"ts_{edge}_us"] = ts * 1e6
+        if edge == "rise":
+            figures.update(rising_edge(t, vout, ta, tb, start, final))
+            if fit_source:
+                figures.update(source_fit(path, t, vout, ta, start, swing))
     figures["ts_big_us"] = max(figures["ts_rise_us"], figures["ts_fall_us"])
     return figures
+
+
+def rising_edge(t, vout, ta, tb, start, final):
+    """Peak rate (V/us), overshoot past the final level (mV) and time of the peak after the
+    edge (us)."""
+    per_window = 10
+    grid = np.arange(ta, tb, PEAK_RATE_WINDOW_S / per_window)
+    v = np.interp(grid, t, vout)
+    rates = (v[per_window:] - v[:-per_window]) / PEAK_RATE_WINDOW_S
+    inside = (t > ta) & (t < tb)
+    peak = int(np.argmax(vout[inside]))
+    return {"sr_peak_vus": float(np.max(rates)) * 1e-6,
+            "overshoot_mv": max(0.0, float(vout[inside][peak] - final)) * 1e3,
+            "t_peak_us": float(t[inside][peak] - ta) * 1e6}
+
+
+# ---- Mf's law ------------------------------------------------------------------------------
+# While stage 1 is saturated, the model's dominant section winds at W above out and Mf's
+# current follows the excursion w as R (1 + w/V)^2, in V/s at CL. With w = 0 at the edge,
+# dw/dt = W - R (1 + w/V)^2 gives
+#   out - start = W t - V (u - 1),  u = a tanh(a R t / V + atanh(1/a)),  a = sqrt(W / R)
+# which we fit to the first SOURCE_FIT_TO of the transistors' rising edge. The parameters are
+# ln W, ln V and ln(a - 1), so a stays above 1. An edge that starts at full speed fits equally
+# well with V and R both near zero, so V is held at OVERDRIVE_MIN_V or more.
+
+def source_edge(p, times):
+    wind, overdrive, a = math.exp(p[0]), math.exp(p[1]), 1.0 + math.exp(p[2])
+    rest = wind / (a * a)
+    u = a * np.tanh(a * rest * times / overdrive + math.atanh(1.0 / a))
+    return wind * times - overdrive * (u - 1.0)
+
+
+def source_fit(path, t, vout, ta, start, swing):
+    """Wind rate (V/us), rest rate (V/us) and overdrive (mV) of Mf's law, and the rms of the
+    fit (mV)."""
+    end = first_crossing(t, vout, ta, start + SOURCE_FIT_TO * swing, True)
+    times = np.linspace(0.0, end - ta, SOURCE_FIT_POINTS)
+    target = np.interp(ta + times, t, vout) - start
+    lower = np.log([1e3, OVERDRIVE_MIN_V, 1e-5])
+    upper = np.log([1e9, 10.0, 3e3])
+
+    def cost_of(q):
+        r = source_edge(q, times) - target
+        return float(r @ r), r
+
+    best = None
+    slope = SOURCE_FIT_TO * swing / (end - ta)
+    for wind, overdrive, a in itertools.product((1, 2, 4), (0.05, 0.2), (2, 10)):
+        p = np.clip(np.log([wind * slope, overdrive, a - 1.0]), lower, upper)
+        cost, r = cost_of(p)
+        damping = 1e-3
+        for _ in range(FIT_ITERATIONS):
+            jac = np.empty((len(times), 3))
+            for k in range(3):
+                dp = np.zeros(3)
+                dp[k] = 1e-6
+                jac[:, k] = (source_edge(p + dp, times) - source_edge(p, times)) / 1e-6
+            normal = jac.T @ jac
+            grad = jac.T @ r
+            settled = False
+            while damping <= 1e10:
+                step = np.linalg.lstsq(normal + damping * np.diag(np.diag(normal) + 1e-12), -grad,
+                                       rcond=None)[0]
+                trial = np.clip(p + step, lower, upper)
+                trial_cost, trial_r = cost_of(trial)
+                if np.isfinite(trial_cost) and trial_cost < cost:
+                    settled = cost - trial_cost <= 1e-12 * cost
+                    p, cost, r = trial, trial_cost, trial_r
+                    damping = max(damping / 3.0, 1e-12)
+                    break
+                damping *= 4.0
+            if damping > 1e10 or settled:
+                break
+        if best is None or cost < best[1]:
+            best = (p, cost)
+    p, cost = best
+    wind, overdrive, a = math.exp(p[0]), math.exp(p[1]), 1.0 + math.exp(p[2])
+    rms = math.sqrt(cost / len(times))
+    if not rms <= SOURCE_RMS_MAX * abs(swing):
+        raise BenchError(f"{path}: Mf's law misses the rising edge by {rms * 1e3:.3g} mV rms")
+    return {"wind_vus": wind * 1e-6, "rest_vus": wind / (a * a) * 1e-6,
+            "overdrive_mv": overdrive * 1e3, "source_fit_mv": rms * 1e3}
 
 
 # ---- H(s) fit ------------------------------------------------------------------------------
@@ -600,8 +695,8 @@ def bench():
     error = gbw_error_pct(gbw_model, gbw_tr)
     report.append("model parameters: " + " ".join(f"{k}={v:.6g}" for k, v in parameters.items()))
 
-    # Large step at 12 nF: the stage's currents are CL times the transistors' slew rates, and
-    # the model takes the transistors' input levels and edge times.
+    # Large step at 12 nF: the output stage and Mf's law come from the transistors' edges
+    # (output_stage), and the model takes the transistors' input levels and edge times.
     run = folder / "bigstep"
     run.mkdir(exist_ok=True)
     data = run / "bigstep.dat"
@@ -609,19 +704,19 @@ def bench():
         data.unlink()
     write_run_include(run, [header, netlist], [("cload", MODEL_LOAD)])
     ngspice("model_bigstep.sp", run)
-    step_tr = large_step(data)
-    cl = spice_number(MODEL_LOAD)
-    currents = {"I_SOURCE_MA": 1e9 * cl * step_tr["sr_rise_vus"],
-                "I_SINK_MA": 1e9 * cl * step_tr["sr_fall_vus"]}
+    step_tr = large_step(data, fit_source=True)
+    currents = output_stage(step_tr, spice_number(MODEL_LOAD))
     schedule = {"V_LOW": step_tr["low"], "V_HIGH": step_tr["high"], "T_RISE": step_tr["t_rise"],
                 "T_FALL": step_tr["t_fall"], "T_STOP": step_tr["t_stop"]}
     step_model = simulate_bigstep({**parameters, **currents, **schedule}, run)
     ts_error = error_pct(step_model["ts_big_us"], step_tr["ts_big_us"], "settling time")
-    report.append("output stage: " + " ".join(f"{k}={v:.6g}" for k, v in currents.items()))
+    report.append("output stage: " + " ".join(f"{k}={v:.6g}" for k, v in currents.items())
+                  + f"; Mf's law off the rising edge by {step_tr['source_fit_mv']:.3g} mV rms")
     for label, step in (("transistors", step_tr), ("model", step_model)):
-        report.append(f"bigstep, {label}: rise {step['sr_rise_vus']:.4g} V/us, settled in "
-                      f"{step['ts_rise_us']:.4g} us; fall {step['sr_fall_vus']:.4g} V/us, settled "
-                      f"in {step['ts_fall_us']:.4g} us")
+        report.append(f"bigstep, {label}: rise {step['sr_rise_vus']:.4g} V/us (peak "
+                      f"{step['sr_peak_vus']:.4g}), {step['overshoot_mv']:.4g} mV over at "
+                      f"{step['t_peak_us']:.4g} us, settled in {step['ts_rise_us']:.4g} us; fall "
+                      f"{step['sr_fall_vus']:.4g} V/us, settled in {step['ts_fall_us']:.4g} us")
     (folder / "model.txt").write_text("\n".join(report) + "\n")
 
     figures = {
@@ -639,8 +734,22 @@ def bench():
         "sr_fall_model_vus": step_model["sr_fall_vus"],
         "ts_big_us": step_tr["ts_big_us"], "ts_big_model_us": step_model["ts_big_us"],
         "ts_big_err_pct": ts_error,
+        "overshoot_mv": step_tr["overshoot_mv"], "overshoot_model_mv": step_model["overshoot_mv"],
+        "t_peak_us": step_tr["t_peak_us"], "t_peak_model_us": step_model["t_peak_us"],
+        "wind_vus": step_tr["wind_vus"], "source_rest_ma": currents["SOURCE_REST_MA"],
+        "overdrive_mv": step_tr["overdrive_mv"],
     })
     return figures
+
+
+def output_stage(step, cl):
+    """The model's output-stage terms from the transistors' large step at the load cl (F). The
+    full source current is CL times the rising edge's peak rate, the sink's CL times the
+    falling edge's slew rate, and Mf's rest current at most the full one."""
+    full = 1e9 * cl * step["sr_peak_vus"]
+    return {"I_SOURCE_MA": full, "I_SINK_MA": 1e9 * cl * step["sr_fall_vus"],
+            "SOURCE_REST_MA": min(full, 1e9 * cl * step["rest_vus"]),
+            "SOURCE_OVERDRIVE_MV": step["overdrive_mv"], "WIND_VUS": step["wind_vus"]}
 
 
 def describe(cload, terms):
@@ -685,9 +794,10 @@ def main(argv):
             "fit_rms": terms["rms"], "gbw_tr_mhz": unity_crossing(freq, t) / 1e6,
         })
     elif command == "step" and len(args) == 1:
-        step = large_step(args[0])
-        print_figures({name: step[name] for name in ("sr_rise_vus", "sr_fall_vus", "ts_rise_us",
-                                                     "ts_fall_us", "ts_big_us")})
+        step = large_step(args[0], fit_source=True)
+        print_figures({name: step[name] for name in (
+            "sr_rise_vus", "sr_fall_vus", "ts_rise_us", "ts_fall_us", "ts_big_us", "sr_peak_vus",
+            "overshoot_mv", "t_peak_us", "wind_vus", "rest_vus", "overdrive_mv", "source_fit_mv")})
     elif command == "law" and len(args) >= 2:
         pairs = [arg.split("=", 1) for arg in args]
         if any(len(pair) != 2 for pair in pairs):

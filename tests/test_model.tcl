@@ -1,5 +1,5 @@
-# test_model.tcl - scripts/model.py on loop gains of known H(s) and large steps of known slew
-# and settling, model/tb_gbw.sv on known terms, and the whole bench with
+# test_model.tcl - scripts/model.py on loop gains of known H(s) and large steps of known slew,
+# settling and source law, model/tb_gbw.sv on known terms, and the whole bench with
 # tests/cases/model_fake_ngspice.tcl as the simulator and the faster stand-ins
 # tests/cases/model_tb_gbw.sv and model_tb_bigstep.sv in place of the model's testbenches.
 #
@@ -223,13 +223,61 @@ proc expected_ts_us {rate d tau} {
     expr {((0.4 - $d) / $rate + $tau * log($d / 1e-3)) * 1e6}
 }
 
-# Rows on a 10 ns grid with the input's corners, to tend; each edge {rate d tau}. Returns the path.
+# A rising edge under Mf's law as scripts/model.py fits it, wind and rest in V/s and overdrive
+# in V: out travels W t - V (u - 1) with u = a tanh(a R t / V + atanh(1/a)), a = sqrt(W/R),
+# until it reaches the level at tx. Then it runs past along a half sine of length tb whose
+# slope at tx is the law's rate R u^2, so the edge's peak rate is that rate.
+proc law_travel {wind rest overdrive t} {
+    set a [expr {sqrt($wind / $rest)}]
+    set start [expr {0.5 * log((1.0 + 1.0 / $a) / (1.0 - 1.0 / $a))}]
+    set u [expr {$a * tanh($a * $rest * $t / $overdrive + $start)}]
+    expr {$wind * $t - $overdrive * ($u - 1.0)}
+}
+
+proc law_arrival {wind rest overdrive swing} {
+    set lo 0.0
+    set hi 1e-4
+    for {set i 0} {$i < 100} {incr i} {
+        set mid [expr {0.5 * ($lo + $hi)}]
+        if {[law_travel $wind $rest $overdrive $mid] < $swing} { set lo $mid } else { set hi $mid }
+    }
+    return $hi
+}
+
+# {tx peak_rate overshoot} of a law edge of 0.4 V, kept for each edge since every row needs them
+proc law_figures {wind rest overdrive tb} {
+    set key [list $wind $rest $overdrive $tb]
+    if {[info exists ::law_kept($key)]} { return $::law_kept($key) }
+    set tx [law_arrival $wind $rest $overdrive 0.4]
+    set a [expr {sqrt($wind / $rest)}]
+    set travel [law_travel $wind $rest $overdrive $tx]
+    set u [expr {1.0 + ($wind * $tx - $travel) / $overdrive}]
+    set rate [expr {$rest * $u * $u}]
+    set ::law_kept($key) [list $tx $rate [expr {$rate * $tb / acos(-1.0)}]]
+}
+
+proc law_out {from to wind rest overdrive tb dt} {
+    lassign [law_figures $wind $rest $overdrive $tb] tx rate peak
+    if {$dt <= 0} { return $from }
+    if {$dt < $tx} { return [expr {$from + [law_travel $wind $rest $overdrive $dt]}] }
+    if {$dt < $tx + $tb} { return [expr {$to + $peak * sin(acos(-1.0) * ($dt - $tx) / $tb)}] }
+    return $to
+}
+
+# An edge is {rate d tau} or {law wind rest overdrive tb}.
+proc edge_at {from to edge dt} {
+    if {[lindex $edge 0] eq "law"} { return [law_out $from $to {*}[lrange $edge 1 end] $dt] }
+    edge_out $from $to {*}$edge $dt
+}
+
+# Rows on a 10 ns grid with the input's corners and midpoints, to tend; each edge as edge_at
+# takes it. Returns the path.
 proc write_step {name rise fall {tend {}}} {
     global t1 t2 tstop edge
     if {$tend eq ""} { set tend $tstop }
     set te1 [expr {$t1 + $edge / 2}]
     set te2 [expr {$t2 + $edge / 2}]
-    set times [list $t1 [expr {$t1 + $edge}] $t2 [expr {$t2 + $edge}]]
+    set times [list $t1 $te1 [expr {$t1 + $edge}] $t2 $te2 [expr {$t2 + $edge}]]
     for {set k 0} {$k * 10e-9 <= $tend * (1 + 1e-12)} {incr k} { lappend times [expr {$k * 10e-9}] }
     set times [lsort -real -unique [lmap t $times { format %.10e $t }]]
     set lines [list " time v(inp) v(out)"]
@@ -244,11 +292,11 @@ proc write_step {name rise fall {tend {}}} {
         } else {
             set vin [expr {1.1 - 0.4 * ($t - $t2) / $edge}]
         }
-        set top [edge_out 0.7 1.1 {*}$rise [expr {$te2 - $te1}]]
+        set top [edge_at 0.7 1.1 $rise [expr {$te2 - $te1}]]
         if {$t < $te2} {
-            set vout [edge_out 0.7 1.1 {*}$rise [expr {$t - $te1}]]
+            set vout [edge_at 0.7 1.1 $rise [expr {$t - $te1}]]
         } else {
-            set vout [edge_out $top 0.7 {*}$fall [expr {$t - $te2}]]
+            set vout [edge_at $top 0.7 $fall [expr {$t - $te2}]]
         }
         lappend lines [format " %.10e %.10e %.10e" $t $vin $vout]
     }
@@ -265,9 +313,28 @@ set step_file [write_step step.dat $rise_edge $fall_edge]
 set r [run python3 $model step $step_file]
 check step_runs {[dict get $r rc] == 0} [dict get $r err]
 foreach {name want tol} [list sr_rise_vus 0.2 1e-6 sr_fall_vus 0.4 1e-6 ts_rise_us $ts_rise 1e-3 \
-        ts_fall_us $ts_fall 1e-3 ts_big_us [expr {max($ts_rise, $ts_fall)}] 1e-3] {
+        ts_fall_us $ts_fall 1e-3 ts_big_us [expr {max($ts_rise, $ts_fall)}] 1e-3 \
+        sr_peak_vus 0.2 1e-3 wind_vus 0.2 1e-3] {
     set got [figure $r $name]
     check step_$name {[near $got $want $tol]} "$name = $got, expected $want"
+}
+set got [figure $r overshoot_mv]
+check step_overshoot_mv {[string is double -strict $got] && $got < 1e-3} "overshoot_mv = $got"
+
+# Mf's law on the rising edge: the fit gives its terms back, and the peak rate, the overshoot,
+# the time of the peak and the settling are those of the half sine.
+set law {0.4e6 5e3 0.1}
+set law_tb 2e-6
+set law_file [write_step step_law.dat [list law {*}$law $law_tb] $fall_edge]
+lassign [law_figures {*}$law $law_tb] law_tx law_rate law_peak
+set r [run python3 $model step $law_file]
+check step_law_runs {[dict get $r rc] == 0} [dict get $r err]
+foreach {name want tol} [list wind_vus 0.4 0.002 rest_vus 0.005 0.002 overdrive_mv 100 0.002 \
+        sr_peak_vus [expr {$law_rate * 1e-6}] 0.01 overshoot_mv [expr {$law_peak * 1e3}] 1e-3 \
+        t_peak_us [expr {($law_tx + $law_tb / 2) * 1e6}] 0.005 \
+        ts_rise_us [expr {($law_tx + $law_tb - $law_tb / acos(-1.0) * asin(1e-3 / $law_peak)) * 1e6}] 1e-3] {
+    set got [figure $r $name]
+    check step_law_$name {[near $got $want $tol]} "$name = $got, expected $want"
 }
 
 # Truncated: cut inside a row, and cut at a row's end 5 us into the second level
@@ -326,7 +393,8 @@ set figures [figures [dict get $r out]]
 check_terms bench $figures $damped
 foreach name {gbw_err_pct adc_db f3db_hz fo_khz q fz1_khz fz1_fit_khz fp3_khz fo_exp pm_model_deg gbw_tr_mhz
         gbw_model_mhz sr_rise_vus sr_fall_vus sr_rise_model_vus sr_fall_model_vus ts_big_us
-        ts_big_model_us ts_big_err_pct} {
+        ts_big_model_us ts_big_err_pct overshoot_mv overshoot_model_mv t_peak_us t_peak_model_us
+        wind_vus source_rest_ma overdrive_mv} {
     check bench_prints_$name {[dict exists $figures $name]}
 }
 check bench_fo_exp {[near [dict get $figures fo_exp] 0.5 0.002]}
@@ -435,6 +503,18 @@ foreach {name want} {sr_rise_model_vus 0.2 sr_fall_model_vus 0.4} {
     set got [figure $r $name]
     check bench_step_model_$name {[near $got $want 0.002]} "$name = $got, expected $want"
 }
+
+# The law reaches the model: Mf's terms as fitted, and the model's own edge runs past.
+set env(FAKE_BIGSTEP) $law_file
+set r [bench]
+check bench_step_law_runs {[dict get $r rc] == 0} [dict get $r err]
+foreach {name want} {wind_vus 0.4 source_rest_ma 0.06 overdrive_mv 100} {
+    set got [figure $r $name]
+    check bench_step_law_$name {[near $got $want 0.002]} "$name = $got, expected $want"
+}
+set got [figure $r overshoot_model_mv]
+check bench_step_law_winds {[string is double -strict $got] && $got > 20} "overshoot_model_mv = $got"
+set env(FAKE_BIGSTEP) $step_file
 set env(MODEL_BIGSTEP_SOURCES) $step_standin
 
 # A model testbench that writes no step, or a cut one

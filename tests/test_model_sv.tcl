@@ -59,20 +59,25 @@ set jobs [list [list right tb_refbuf $refbuf_sources {}]]
 
 # a factor of 2 or a swapped sign
 set wrong {
-    pole_fp3_double   POLE_FP3_HZ=3e6
-    pole_f3db_double  POLE_F3DB_HZ=200
-    pair_q_double     PAIR_Q=4
-    pair_fo_half      PAIR_FO_HZ=1e6
-    pair_zero_sign    PAIR_FZ1_HZ=-10e6
-    load_exp_double   LOAD_FO_EXP=1
-    lsb_sign          LSB_MV=-0.4
-    vos0_double       VOS0_MV=3
-    clamp_high_double VOUT_MAX=3.4
-    source_double     SLEW_SOURCE_MA=6
-    sink_double       SLEW_SINK_MA=2
-    threshold_double  BOOST_THRESHOLD_MV=100
-    boost_source_half BOOST_SOURCE_MA=0.5
-    boost_sink_half   BOOST_SINK_MA=1
+    pole_fp3_double      POLE_FP3_HZ=3e6
+    pole_f3db_double     POLE_F3DB_HZ=200
+    pair_q_double        PAIR_Q=4
+    pair_fo_half         PAIR_FO_HZ=1e6
+    pair_zero_sign       PAIR_FZ1_HZ=-10e6
+    load_exp_double      LOAD_FO_EXP=1
+    lsb_sign             LSB_MV=-0.4
+    vos0_double          VOS0_MV=3
+    clamp_high_double    VOUT_MAX=3.4
+    source_double        SLEW_SOURCE_MA=6
+    sink_double          SLEW_SINK_MA=2
+    threshold_double     BOOST_THRESHOLD_MV=100
+    boost_source_half    BOOST_SOURCE_MA=0.5
+    boost_sink_half      BOOST_SINK_MA=1
+    law_rest_double      LAW_REST_MA=0.12
+    law_overdrive_double LAW_OVERDRIVE_MV=200
+    law_wind_double      LAW_WIND_VUS=0.8
+    law_full_double      LAW_FULL_MA=6
+    law_sink_double      LAW_SINK_MA=8
 }
 foreach {name override} $wrong {
     lappend jobs [list wrong_$name tb_refbuf $refbuf_sources [list $override]]
@@ -90,14 +95,32 @@ set planted {
     {code = trim_sign ? -integer'(trim) : integer'(trim);}
     {code = trim_sign ? integer'(trim) : -integer'(trim);}
     no_slew_hold
-    {if (has_source_limit && y > dominant_out + rise) y = dominant_out + rise;}
-    {if (0) y = dominant_out + rise;}
+    {end else if (has_source_limit && y > dominant_out + rise) begin}
+    {end else if (0) begin}
     boost_from_zero
-    {boost = (e - boost_threshold) / boost_threshold;}
-    {boost = e / boost_threshold;}
+    {boost_up = (e - boost_threshold) / boost_threshold;}
+    {boost_up = e / boost_threshold;}
     boost_sides_swapped
-    {rise = source_step + boost_source_step * boost;}
-    {rise = source_step + boost_sink_step * boost;}
+    {rise = source_step + boost_source_step * boost_up;}
+    {rise = source_step + boost_sink_step * boost_up;}
+    law_linear
+    {rise = source_rest_step * ((u > 0.0) ? u * u : 0.0)}
+    {rise = source_rest_step * ((u > 0.0) ? u : 0.0)}
+    no_wind_hold
+    {if (y > dominant_out + wind_step) y = dominant_out + wind_step;}
+    {if (0) y = dominant_out + wind_step;}
+    no_full_hold
+    {if (y > out + full_excursion) y = out + full_excursion;}
+    {if (0) y = out + full_excursion;}
+    no_current_cap
+    {if (rise > source_step) rise = source_step;}
+    {if (0) rise = source_step;}
+    no_excursion_floor
+    {if (full_excursion < 2.0 * chain_delay * source_step / TSTEP)}
+    {if (0)}
+    law_sink_wound
+    {if (has_sink_limit && y < dominant_out - fall) y = dominant_out - fall;}
+    {if (has_sink_limit && !has_source_law && y < dominant_out - fall) y = dominant_out - fall;}
 }
 set text [slurp $model]
 foreach {name from to} $planted {

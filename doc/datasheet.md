@@ -174,8 +174,6 @@ figures at each corner are in the README's results table.
   notes, item 26).
 - Over 30 mismatch samples at ss_cold the sink device's floor on a rising 10 mV edge falls
   to 7.0 uA against the project's 10 uA (row ab_floor_n_seeds); at tt it keeps 14.3 uA.
-- The model's step across the output range at 12 nF settles 59 % faster than the
-  transistors' at tt (project row model_big), because it does not show that overshoot.
 - At the crossing corners, which CI does not run, three rows fall just short: the stage-1
   tail margin (0.147 V against 0.15 V at fs, -40 C, 1.62 V), the bias cascode margin
   (0.135 V at sf, -40 C, 1.62 V, high passives) and the idle output current (121.8 uA against

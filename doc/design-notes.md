@@ -298,12 +298,51 @@ the leaves with the sizes named in the entry).
    nodes, which code 0 leaves held by gmin alone. None was adopted (doc/attempts); the row
    step_overshoot is listed as out of reach, and step_settle is met.
 
-27. **The model slews at a constant rate; the transistors do not (open).** The model bench
-   fits the output's source and sink currents from a transistor step across the output
-   range at 12 nF and runs the model's own step. At tt the model settles in 2.08 us against
-   5.07 us for the transistors (model bench, extracted), 59 % apart. The transistors' rising
-   edge speeds up over 1.5 us as o1 winds down, then overshoots by 129 mV (item 26), which a
-   rate limit does not show. The row model_big is in signoff/pending.
+27. **The model's source follows o1's excursion (fixed).** With a fixed source current the
+   model settled the step across the output range at 12 nF in 2.07 us against 5.09 us for the
+   transistors at tt (model bench), 59 % apart, because the transistors' rising edge speeds
+   up over 1.5 us as o1 winds down and then overshoots by 127 mV (item 26). The model now
+   lets its dominant section y stand for o1 as seen from out. On the source side y winds at
+   W (stage 1's current into Cm) and Mf's current follows the excursion w = y - out as
+   i = R (1 + w/V)^2 up to the full current I, with w held to where the law reaches I. The
+   sink side is a fixed current as before, and y falls no faster than it. While stage 1 is
+   saturated, dw/dt = W - i/CL has a closed form, which the model bench fits to the first half
+   of the transistors' rising edge for W, R and V (within 0.17 mV rms at every corner). I is
+   CL times the edge's peak rate over 0.1 us. For example, at tt the fit gives W = 0.44 V/us,
+   R = 65 uA and V = 122 mV, and the model then overshoots by 119 mV.
+
+   | corner  | transistors, settled | model, settled | ts_big_err_pct | overshoot, transistors / model |
+   |---------|----------------------|----------------|----------------|--------------------------------|
+   | tt      | 5.09 us              | 4.88 us        | 4.3 %          | 127 / 119 mV                   |
+   | ss_cold | 5.35 us              | 4.81 us        | 10.1 %         | 58 / 85 mV                     |
+   | ss_hot  | 6.50 us (fall)       | 5.70 us        | 12.2 %         | 77 / 109 mV                    |
+   | ff_cold | 4.27 us              | 4.25 us        | 0.3 %          | 132 / 113 mV                   |
+   | ff_hot  | 7.36 us              | 7.74 us        | 5.1 %          | 93 / 117 mV                    |
+
+   Figures are from the model bench (extracted core), worse edge each. Three other forms were
+   tried first, on the stored transistor steps of the model bench at tt and ff_hot and of the
+   bigstep bench at ss_hot and ff_cold, with copies of the model (in Python for the first two):
+   - An exponential law fitted the edge up to 80 % of the step within 1.0 mV rms at tt,
+     against 0.25 mV for the square law, and the model missed by 19 % at tt and 25 % at
+     ff_hot. The rate grows about as the square of the excursion, which suggests that Mf is
+     in strong inversion over most of the edge.
+   - Fitted up to 80 % of the step, the square law gave V of 23 to 33 mV at the 1.62 V
+     corners, and the model missed by 25 % at ss_hot. There the transistors' rate peaks at
+     46 to 56 % of the step, well before out arrives, so the fit now stops at half the step.
+   - A plain cap on the current in place of the hold on w let y wind on to the top of the
+     output range, and the model overshot by twice the transistors at ss_hot.
+
+   Two guards keep the fit and the model sound on an edge that starts at full speed (the
+   bench's stand-in step in the tests, and ff_cold on the bigstep bench). The fit holds V at
+   20 mV or more, since such an edge fits as well with V and R both near zero. The model holds
+   w to at least twice the lag of the pair and the o3 pole at I/CL, because out follows y
+   through them and would otherwise crawl.
+
+   Two mismatches remain. The model's overshoot is up to half again the transistors' at the
+   1.62 V corners, and its falling edge settles in 1.2 to 4.0 us against 4.5 to 6.5 us for the
+   transistors (1.3 us at ff_cold). On the falling edge the transistors wind o1 up and Mf goes
+   off, so out recovers from its undershoot only as o1 comes back. The fixed sink, with y held
+   to it, does not show this. At ss_hot that edge sets the transistors' figure.
 
 28. **A slew boost on out cannot shorten the rising edge (open).** A first cut of the boost
    (a window comparator on inp and inn from one lvt pair in weak inversion at 0.5 uA, each

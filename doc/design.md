@@ -118,12 +118,12 @@ clamp. Its parameters come from the model bench, which runs the loop's AC on the
 core at 400 pF, 2.2 nF and 12 nF at the corner, fits H(s) at each load and the law of w_o
 against C_L (an exponent of 0.58 to 0.70), and then simulates the model in Icarus to compare
 gain-bandwidths at 12 nF (row model_gbw in the README's results table). In large signal the
-model bounds out's rate of change by the output stage's source and sink currents over CL,
-which the bench fits from a transistor step across the output range at 12 nF, and holds its
-dominant section to the same rate so that it does not wind up. It has a slew boost past a
-threshold as well, off (zero current) until the boost stage exists. The transistors' rising
-edge speeds up as o1 winds down and then overshoots, which a rate limit does not show, so
-the model's step settles faster than theirs (row model_big, design notes, item 27).
+model's dominant section stands for o1 as seen from out. On a rising edge it winds at stage
+1's slew rate, and Mf's current follows its excursion above out as a square law up to a full
+current, so the model's edge speeds up and overshoots as the transistors' does; on a falling
+edge the sink is a fixed current. The bench fits the law to the first half of a transistor
+step across the output range at 12 nF (row model_big, design notes, item 27). Slew-boost
+terms past a threshold are there as well, off (zero current) until the boost stage exists.
 
 ## Pins
 
