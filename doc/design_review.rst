@@ -5,7 +5,7 @@ Each finding of the plan's review (R1 to R11), the two cases that held for the p
 findings of the first landing (V1 to V8), of revision 2 (W1 to W4) and of the review of the
 drawn core and the crossings (X1 to X13), and of the fresh review of the bias cell's change at
 ff_hot (B1 to B3), and of the fresh review of the output stage in large signal (the floor on
-MN and the slew-boost plan, F1 to F7, and of a push device driven by the floor, P1 to P6,
+MN and the slew-boost plan, F1 to F8, and of a push device driven by the floor, P1 to P6,
 which was not adopted), has one line below, with the run or test that answers it and its result now. The figures of the signed-off
 rows are in the results table of README.md, written by ``make results`` from the last
 ``signoff run``, and a line here names the row rather than repeating its figure. Other runs are
@@ -28,7 +28,8 @@ H(s) fitted to the extracted core at that corner, and the model simulated in Ica
      - settle at both loads, both levels, both edges (ext); floor prints the output devices'
        peak and floor currents during the same edges (sch, rows ab_floor, ab_floor_n)
      - settle and ab_floor met. MN sinks up to 0.85 mA (floor, sch). MN's floor on the rising
-       edge (ab_floor_n) is met at the five corners since stage 4's floor (F1 to F4).
+       edge (ab_floor_n) is missed at every corner and listed with its four attempts; the
+       fourth, a slice floor, met it nominally and was withdrawn (F1 to F4, F8).
    * - R2
      - f_o = 2 x GBW with f_z1 = 3 x GBW gives Q = 1.5 and about 44 deg.
      - loop at 12 nF (ext); design notes, items 8, 12 and 17
@@ -265,19 +266,19 @@ H(s) fitted to the extracted core at that corner, and the model simulated in Ica
    * - F1
      - The floor is lost at 1.62 V: MCF's source sits on o3 with its body at vss, so the clamp node must climb to within 30 mV of vdd, and MPF falls into triode (ss_cold 3.1 to 3.6 uA, ss_hot 7.7 uA in the review's decks with an ideal pull on o3).
      - floor at the five corners and the six crossings (sch)
-     - met: least 11.9 uA at ss_cold, 1.1 V, and 10.6 uA at fs_cold_lo. MDL parks the clamp node one Vgs up at rest, and MCF is W=2 (design notes, item 25). The review's lvt MCF was not tried.
+     - met: least 11.9 uA at ss_cold, 1.1 V, and 10.6 uA at fs_cold_lo. MDL parks the clamp node one Vgs up at rest, and MCF is W=2 (design notes, item 25). The review's lvt MCF was not tried. The floor was later withdrawn (F8).
    * - F2
      - The clamp loop is nearly unstable with the clamp node bare: ringing near 0.9 GHz with a damping ratio of 0.01 at ff_cold, sustained with 10 fF of wiring on o3.
      - the floor bench's deck at tt with MN's and MCF's currents saved (sch)
-     - fixed with CF (a 1.2 um MIM) on the clamp node: at tt and 1.1 V, MN moves 1.0 uA peak-to-peak over the first 0.3 us of the clamped edge and 0.3 nA at rest; MCF passes 9 pA at rest. The review's 30 fF was not taken, because it lengthens the engagement gap (F3).
+     - fixed with CF (a 1.2 um MIM) on the clamp node: at tt and 1.1 V, MN moves 1.0 uA peak-to-peak over the first 0.3 us of the clamped edge and 0.3 nA at rest; MCF passes 9 pA at rest. The floor was later withdrawn (F8). The review's 30 fF was not taken, because it lengthens the engagement gap (F3).
    * - F3
      - The clamp leaves a gap while it engages: MN falls below 10 uA for 4 to 5 ns (25 ns with 30 fF) while the clamp node climbs 1.4 V.
      - floor at the five corners (sch); the row takes the minimum over the whole edge
-     - met with MDL's pre-bias: the lowest reading at each corner, which includes the gap, is 11.9 uA.
+     - met with MDL's pre-bias: the lowest reading at each corner, which includes the gap, was 11.9 uA. The floor was later withdrawn (F8).
    * - F4
      - The floor under mismatch: 60 samples at tt give 18.2 +- 3.3 uA at 1.1 V with the plan's single 2.5 um slice, lowest 11.8 uA.
      - floor over 30 mismatch samples at tt and ss_cold (sch, row ab_floor_n_seeds)
-     - confirmed at ss_cold: 7.0 uA at worst (sample 18, 1.1 V), 14 of 60 readings under 10 uA; at tt 14.3 uA at worst. Listed in signoff/pending; a wider slice would load o3.
+     - confirmed at ss_cold: 7.0 uA at worst (sample 18, 1.1 V), 14 of 60 readings under 10 uA; at tt 14.3 uA at worst. A wider slice would load o3; the floor was withdrawn (F8).
    * - F5
      - The 3 mA peak supply limit fails on the rising large step if the boost also sources: Mf alone must average 2.8 mA to settle in 1.7 us.
      - budget only; the boost is not built
@@ -289,11 +290,15 @@ H(s) fitted to the extracted core at that corner, and the model simulated in Ica
    * - F7
      - The idle clamp adds 5.3 to 7.1 fF to o3, not 3 fF, about 20 % of o3.
      - loop and loopl at the five corners, sch and ext (doc/layout.md)
-     - C3 removed to make room; gm_range at ff_cold 11.19 dB (11.69 before), loc_pm at ff_cold 31.2 deg (38.1 before), both met (design notes, item 25).
+     - C3 was removed to make room; gm_range at ff_cold read 11.19 dB (11.69 before) and loc_pm 31.2 deg (38.1 before). With the floor withdrawn, C3 is back (F8).
+   * - F8
+     - Found after the review, in the clean-clone CI run with the floor: at ff_cold 9 of 30 trim samples did not come to rest at 1.1 V; sample 2 oscillates near 5 MHz, 0.23 mV peak-to-peak at the output, with the clamp engaging at every trough of o3.
+     - trim at ff_cold, 30 samples (ext); sample 2's confirmation deck run on to 120 us
+     - the floor withdrawn; stages 3 and 4 as before it (design notes, item 25; doc/attempts/ab_floor_n_4_slice_clamp.md).
    * - P1
      - The push path breaks the floor at ss_cold: MP2 needs push near 0.5 V, below o3 at MN's floor, so MCF loses its drain voltage and o3 follows push down (MN 0.02 uA at 1.1 V).
      - floor at ss_cold with the push path (sch, review's runs)
-     - not adopted (doc/attempts/step_overshoot_3_push_node.md); the floor stands without the push path.
+     - not adopted (doc/attempts/step_overshoot_3_push_node.md); the floor itself was withdrawn later (F8).
    * - P2
      - Peak supply current on the 0.7 to 1.1 V step at 12 nF: 5.88 mA at ff_cold, 3.93 mA at tt, with MP2 unbounded once push nears vss.
      - bigstep with the push path (sch, review's runs)

@@ -1,4 +1,4 @@
-# Stages 2 and 3 with CZ, Rz, MN and its floor (MNS, MNC, MDL, MCF, MPF, CF)
+# Stages 2 and 3 with CZ, C3, Rz and MN
 
 # Risers of the N row sit on even multiples of 0.7 um from x0 and those of the P row on odd
 # ones, so the two rows' risers never meet
@@ -9,35 +9,19 @@ proc row_device {cell name x y0 side phase y_source} {
     set fw [expr {[size $cell $name w] / double($nf)}]
     set l [size $cell $name l]
     set s [expr {$side eq "top" ? 1 : -1}]
-    lassign [size $cell $name nodes] drain gate source
+    lassign [size $cell $name nodes] drain gate
     set y [expr {$y0 + $s * $fw / 2.0}]
     set width [mos_width $l $nf]
     mos $name [size $cell $name model] $fw $l $nf [expr {$x + $width / 2.0}] $y [expr {$side eq "top" ? "botc" : "topc"}] 0
     set xd [riser_x [expr {$x + $width + 0.6}] $phase]
     set xg [expr {$xd + 1.4}]
-    set next [expr {$xg + 0.9}]
 
     # drain vias near the gate side keep the risers short
     set yd [expr {$fw > 1.5 ? $y + $s * ($fw / 2.0 - 0.45) : $y}]
     for {set k 0} {$k <= $nf} {incr k 2} { via 1 [col_x $name $k] $yd }
-    if {$source in {vss vdd}} {
-        for {set k 1} {$k <= $nf} {incr k 2} {
-            tap_col $name $k $y_source 0
-            lappend ::stubs [col_x $name $k]
-        }
-    } else {
-        # a source of its own: m1 stubs out past the diffusion's far end, then m2 to a third riser
-        set xs [expr {$xg + 1.4}]
-        set ys [expr {$y0 - $s * 0.75}]
-        for {set k 1} {$k <= $nf} {incr k 2} {
-            tap_col $name $k $ys
-            lappend ::stubs [col_x $name $k]
-        }
-        hwire m2 $ys [col_x $name 1] $xs
-        via 2 $xs $ys
-        lappend ::terms($source) $xs $ys
-        lappend ::risers $xs
-        set next [expr {$xs + 0.9}]
+    for {set k 1} {$k <= $nf} {incr k 2} {
+        tap_col $name $k $y_source 0
+        lappend ::stubs [col_x $name $k]
     }
     hwire m2 $yd [col_x $name 0] $xd
     via 2 $xd $yd
@@ -48,7 +32,7 @@ proc row_device {cell name x y0 side phase y_source} {
     lappend ::terms($drain) $xd $yd
     lappend ::terms($gate) $xg $yg
     lappend ::risers $xd $xg
-    return $next
+    return [expr {$xg + 0.9}]
 }
 
 # A MIM capacitor beside the N row: the bottom plate down to the vss strap, the top plate on
@@ -86,22 +70,21 @@ proc draw_stages {x0 top y_o1} {
     set x_z [expr {$x0 + 2.1}]
     lappend ::risers $x_zg $x_z
 
-    # N row between its capacitors: CZ on the left under the zg riser, the floor's CF on the
-    # right; the floor's devices sit at the row's right end, next to MN
+    # N row between its capacitors: CZ on the left under the zg riser, C3 on the right
     set n_left [expr {[row_mim stage2 CZ $x_zg left] - 1.0}]
     set x [expr {$n_left + 1.0}]
     set n_top 0
-    foreach name {MZ MB MNC MDL M3B M3C MNS MCF} cell {stage2 stage2 stage4 stage4 stage3 stage3 stage4 stage4} {
+    foreach name {MZ MB M3B M3C} cell {stage2 stage2 stage3 stage3} {
         set x [row_device $cell $name $x 1.3 top $x0 0]
         set n_top [expr {max($n_top, [gate_y $name top] + 1.0)}]
     }
     set n_right [expr {$x - 0.2}]
     ring s23_nring ptap $n_left 0 $n_right $n_top
     set x_ibr [riser_x [expr {$n_right + 0.6}] $x0]
-    set right [row_mim stage4 CF [riser_x [expr {$x_ibr + 2.5}] $x0] up]
+    set right [row_mim stage3 C3 [riser_x [expr {$x_ibr + 2.5}] $x0] up]
     lappend ::risers $x_ibr
 
-    # MN next to CF and its floor, so that o3 stays short, in a p-tap ring and an n-well ring
+    # MN next to C3, so that o3 stays short, in a p-tap ring and an n-well ring
     set x1 [expr {$right + 2.8}]
     set mn [output_device MN $x1 $top]
     lassign [dict get $mn box] - - x2 y2
@@ -109,36 +92,19 @@ proc draw_stages {x0 top y_o1} {
     tap_ring ntap [expr {$x1 - 1.8}] -1.8 [expr {$x2 + 1.8}] [expr {$y2 + 1.8}]
     tie $x1 $x2 0
     lappend terms(o3) {*}[dict get $mn gate]
-    lappend ::risers [lindex [dict get $mn gate] 0]
     set right [expr {$x2 + 2.3}]
 
     # channel, then the P row above it with its diffusions aligned on the gate side
-    set order {o3 zg n3 ibr z o2 sense level clamp out}
+    set order {o3 zg n3 ibr z o2}
     foreach net $order i [lsearch -all $order *] { set track($net) [expr {$n_top + 1.2 + 0.8 * $i}] }
-    set p_bottom [expr {$track([lindex $order end]) + 1.2}]
+    set p_bottom [expr {$track(o2) + 1.2}]
     set x [expr {$x0 + 4.5}]
-    foreach name {MA MO M3A MRP M3P MPF} cell {stage2 stage2 stage3 stage3 stage3 stage4} {
+    foreach name {MA MO M3A MRP M3P} cell {stage2 stage2 stage3 stage3 stage3} {
         set x [row_device $cell $name $x [expr {$p_bottom + 1.3 + [size $cell $name w] / double([size $cell $name nf])}] bottom [expr {$x0 + 0.7}] $top]
     }
     set p_right [expr {max($x - 0.2, $right)}]
     ring s23_pring ntap $x0 $p_bottom $p_right $top
     set right [expr {max($right, $p_right)}]
-
-    # out from MN's drain band up to its track, clear of the P row's risers
-    set x_out {}
-    for {set x [expr {$x2 - 0.6}]} {$x > $x1 + 0.6} {set x [expr {$x - 0.1}]} {
-        if {[tcl::mathfunc::min 99 {*}[lmap r $::risers { expr {abs($r - $x)} }]] >= 1.0} { set x_out $x; break }
-    }
-    if {$x_out eq ""} { error "stage 3: no room over MN for the out riser" }
-    lappend terms(out) $x_out [expr {[lindex [dict get $mn drain] 1] - 0.3}]
-    lappend ::risers $x_out
-
-    # MCF's drain straight up to the P ring's vdd side
-    foreach {x y} $terms(vdd) {
-        vwire m3 $x $y $p_bottom
-        via 2 $x $p_bottom
-        via 1 $x $p_bottom
-    }
 
     # MN's n-well ring up to the P ring's vdd
     vwire m1 [expr {$x2 + 1.0}] [expr {$y2 + 1.8}] $p_bottom 0.23

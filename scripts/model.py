@@ -267,10 +267,13 @@ def large_step(path, fit_source=False):
             raise BenchError(f"{path}: out does not pass {SLEW_TO:.0%} of the {edge} edge")
         rate = (SLEW_TO - SLEW_FROM) * abs(swing) / (crossings[1] - crossings[0])
         figures[f"sr_{edge}_vus"] = rate * 1e-6
+        # An edge still outside the band in its last REST_S has not settled: its time is the
+        # window's length, which fails the row rather than voiding the bench's other figures.
         ts = settle_time(*clip(t, vout, ta, tb), final)
         if ts is None or ta + ts > tb - REST_S:
-            raise BenchError(f"{path}: the {edge} edge does not settle within {BAND_V * 1e3:g} mV "
-                             f"before its last {REST_S * 1e6:g} us")
+            print(f"note: {path}: the {edge} edge does not settle within {BAND_V * 1e3:g} mV "
+                  f"before its last {REST_S * 1e6:g} us; its time is the window's", file=sys.stderr)
+            ts = tb - ta
         figures[f"ts_{edge}_us"] = ts * 1e6
         if edge == "rise":
             figures.update(rising_edge(t, vout, ta, tb, start, final))

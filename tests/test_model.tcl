@@ -347,7 +347,12 @@ check_fails step_truncated_level { run_ok python3 $model step $short }
 
 # An edge that never settles, a garbled field, no file
 set slow [write_step step_slow.dat $rise_edge {0.4e6 0.05 3e-6}]
-check_fails step_unsettled { run_ok python3 $model step $slow }
+set r [run python3 $model step $slow]
+set window [expr {($tstop - $t2 - $edge / 2) * 1e6}]   ;# the fall's window: its edge to the end
+check step_unsettled_rc {[dict get $r rc] == 0} "exit status [dict get $r rc]: [dict get $r err]"
+check step_unsettled_window {[near [figure $r ts_fall_us] $window 1e-6]} \
+    "ts_fall_us = [figure $r ts_fall_us], expected the window, $window us"
+check step_unsettled_note {[string match "*does not settle*" [dict get $r err]]} "stderr: [dict get $r err]"
 set lines [split $good \n]
 spit [file join [tmpdir] step_garbled.dat] [join [lreplace $lines 900 900 [string map {e- x-} [lindex $lines 900]]] \n]
 check_fails step_garbled { run_ok python3 $model step [file join [tmpdir] step_garbled.dat] }
@@ -541,7 +546,7 @@ spit [file join $loops loop_2.2n.dat] [string map {e-0 x-0} $keep]
 check_fails bench_garbled_data { bench_ok }
 spit [file join $loops loop_2.2n.dat] $keep
 foreach {label path} [list row [file join [tmpdir] step_cut_row.dat] level $short \
-        garbled [file join [tmpdir] step_garbled.dat] unsettled $slow] {
+        garbled [file join [tmpdir] step_garbled.dat]] {
     set env(FAKE_BIGSTEP) $path
     check_fails bench_step_$label { bench_ok }
 }

@@ -108,8 +108,16 @@ T {MRP pfet_01v8_lvt W=2 L=4: replica diode, fed by ibr
 its gate is not d1, which carries the input signal
 M3P pfet_01v8_lvt W=12 L=4: pull-up, 6 x the replica,
 1.5 x gma's current when o1 = d1, as M3A; long L for ro} 540 -230 0 0 0.25 0.25 {}
-T {o3 has no capacitor of its own: MN, the floor's MNS and MCF
-(stage 4) and the drawn wiring set its pole near 4 MHz.
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 80 0 0 {name=C3
+model=cap_mim_m3_1
+W=1
+L=1
+MF=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 50 0 0 {name=l21 sig_type=std_logic lab=o3}
+C {devices/lab_pin.sym} 720 110 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {C3  1 um x 1 um MIM: with o3's drawn wiring
+(about 10 fF) it places the o3 pole near 6 MHz.
 More o3 capacitance buys local margin at 400 pF
 and costs outer gain margin at 12 nF} 760 50 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1100 -120 0 0 {name=CW1

@@ -122,7 +122,7 @@ the leaves with the sizes named in the entry).
    the four corners, the stage1 bench 0.152 V at ss_cold. At ff, 85 C, 1.62 V with low
    passives (a crossing) MP1C keeps only 0.057 V: the lvt |Vt| falls to about 0.25 V there, so
    its Vsg, the most its Vds can reach, is small (doc/crossings.md).
-16. **Mf's floor is fine, MN's is not (fixed in item 25).** On a rising 10 mV edge into 12 nF the chain
+16. **Mf's floor is fine, MN's is not (open).** On a rising 10 mV edge into 12 nF the chain
    throttles MN to zero while Mf, on o1, moves only at the rate Cm allows; the edge still
    settles in 2.7 us (settle bench at tt), but the floor row ab_floor_n reads 0.003 uA
    (floor bench, schematic core). Attempts recorded:
@@ -242,8 +242,8 @@ the leaves with the sizes named in the entry).
 
 ## The output stage in large signal
 
-25. **A floor on MN from a slice that follows out (fixed).** Stage 4 now carries a
-   current-mode clamp. MNS, a 2 um slice of MN at its length, has its drain held at out less
+25. **A floor on MN from a slice that follows out (withdrawn).** Stage 4 carried a
+   current-mode clamp for a while. MNS, a 2 um slice of MN at its length, has its drain held at out less
    one Vgs by the cascode MNC (lvt, gate on out), so the ratio between MN and MNS stays the
    same at both output levels, which the replicas of item 16 at a fixed drain could not
    give. MPF, a copy of the stage-3 replica on ibr, sources 2.1 uA against MNS. At rest MNS
@@ -272,10 +272,15 @@ the leaves with the sizes named in the entry).
    samples, but it parked the clamp node higher, and at ff_hot MCF then conducted at rest:
    its gm in parallel with o3's 1.3 MOhm took adc to 75.4 dB and pm_12n to 24.3 deg (loop,
    extracted). MCF's rest current, 3 nA at ff_hot with MPF at W=2, already costs about a
-   tenth of o3's resistance there; that margin has not been run with mismatch. In the layout,
-   the first draw shorted out, o3, ibr and the clamp node together: the P row was placed
-   from the old last track (o2), so the new tracks ran under the P row's terminals. The P
-   row now starts above the last track of the channel.
+   tenth of o3's resistance there. In the layout, the first draw shorted out, o3, ibr and the
+   clamp node together: the P row was placed from the old last track (o2), so the new tracks
+   ran under the P row's terminals, until the P row started above the last track.
+   The clean-clone CI run then showed the fault that withdrew it: at ff_cold the trim bench
+   could not read 9 of its 30 samples, because at 1.1 V the output did not come to rest.
+   Sample 2, run on to 120 us, oscillates near 5 MHz with 0.23 mV peak-to-peak at the output
+   while the clamp engages at every trough of o3 (a 60 mV swing); with MCF's gate tied to
+   vss the swing grows to about 2 mV. Stages 3 and 4 are as before the floor
+   (doc/attempts/ab_floor_n_4_slice_clamp.md), and ab_floor_n stays open.
 
 26. **The rising edge at 12 nF overshoots by two thirds of its step (open).** The step-sweep
    bench gives 60 to 72 % overshoot on rising edges of 10 to 100 mV at 12 nF at tt, with and
@@ -284,7 +289,7 @@ the leaves with the sizes named in the entry).
    current comes from Mf, whose gate o1 moves only as fast as stage 1's current (gm1 times
    the error, 0.55 uA for 10 mV) charges Cm. Mf's current grows exponentially as o1 falls,
    and by the time out arrives o1 is far below its rest, so out runs past until stage 1 has
-   brought o1 back. The floor also slows the rising edge, because Mf must now source MN's
+   brought o1 back. The floor also slowed the rising edge, because Mf had to source MN's
    floor as well: the 10 mV settle at 12 nF and 1.1 V went from 2.60 to 3.20 us at tt
    (settle, schematic). Feeding the clamp's excess current back to o1 would close a positive
    loop through stages 2 and 3, so it is not a fix. The overshoot needs a source path driven
@@ -319,7 +324,9 @@ the leaves with the sizes named in the entry).
    | ff_cold | 4.27 us              | 4.25 us        | 0.3 %          | 132 / 113 mV                   |
    | ff_hot  | 7.36 us              | 7.74 us        | 5.1 %          | 93 / 117 mV                    |
 
-   Figures are from the model bench (extracted core), worse edge each. Three other forms were
+   Figures are from the model bench (extracted core, with the floor of item 25 in stage 4),
+   worse edge each. With the floor withdrawn the same bench reads 4.4 % (tt), 9.5 % (ss_cold),
+   9.7 % (ss_hot), 4.6 % (ff_cold) and 7.2 % (ff_hot). Three other forms were
    tried first, on the stored transistor steps of the model bench at tt and ff_hot and of the
    bigstep bench at ss_hot and ff_cold, with copies of the model (in Python for the first two):
    - An exponential law fitted the edge up to 80 % of the step within 1.0 mV rms at tt,

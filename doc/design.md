@@ -33,19 +33,14 @@ a left-half-plane zero without the low-frequency pole that a passive RC zero bri
 
 Stage 3 copies o2 into a mirror (M3A into M3B, M3C) that pulls o3 down, against the pull-up
 M3P. M3P is four times MRP, a PMOS replica diode fed by ibr, which is half the stage-1 tail
-current. o3 is about 1 MOhm with MN's gate, the floor's devices and the wiring, a pole near 4 to 6 MHz.
+current. o3 is about 1 MOhm with C3 and its wiring, a pole near 6 MHz.
 
 Stage 4 is a push-pull. MN, a short NMOS (W=12 L=0.15), is the only device on o3, so o3
 stays small. Mf, a wide PMOS (W=80 L=0.5), hangs on o1 where Cm already dominates the node.
 A falling edge is sunk by MN (about 1 mA at the edge of a 10 mV step into 12 nF). On a rising
-edge the chain pulls o3 down and o1 pulls Mf up. A floor keeps MN at 12 uA or more meanwhile:
-MNS, a 2 um slice of MN, reads MN's current with its drain held at out less one Vgs by the
-cascode MNC, and when it falls below MPF's 2.1 uA (a copy of the stage-3 replica) the clamp
-node rises and the follower MCF lifts o3. At rest MNS wants far more than MPF gives, so the
-clamp node sits one Vgs of MDL up and MCF is off. CF makes the clamp node the dominant pole of
-that small loop. The floor leaves the rising edge to Mf, whose gate moves only as fast as
-stage 1 charges Cm, so a rising step at 12 nF still overshoots by about two thirds of its
-height (row step_overshoot, design notes, item 26).
+edge the chain throttles MN and o1 pulls Mf up. Mf's gate moves only as fast as stage 1
+charges Cm, so o1 winds past its rest before out arrives, and a rising step at 12 nF
+overshoots by about two thirds of its height (row step_overshoot, design notes, item 26).
 
 ## The ratio chain
 
@@ -68,9 +63,9 @@ with Cm / C_L, so it moves from 1.87 MHz at 12 nF to 21.3 MHz at 400 pF (loopl a
 
 At 12 nF the local loop must cross well above the outer unity-gain frequency, or the outer
 loop loses phase. At 400 pF it must still have margin, where the zero of the active block
-(20 MHz) gives it lead against the o3 pole and the chain's parasitic poles above 50 MHz.
-o3's capacitance sits between the two: more of it buys local margin at 400 pF and costs the
-outer gain margin at 12 nF (design notes, items 14 and 25).
+(20 MHz) gives it lead against the o3 pole and the chain's parasitic poles above 50 MHz. C3
+on o3 was sized between the two: a larger o3 capacitance buys local margin at 400 pF and
+costs the outer gain margin at 12 nF (design notes, item 14).
 
 Both loops are benches. loop breaks the outer loop at inn (T = -v(out)/v(inn), sweep from
 1 mHz, since the DC gain of row adc puts the dominant pole below 1 Hz). loopl opens the local
@@ -102,7 +97,7 @@ search (scripts/trim.tcl) picks the code that minimises the worst offset over 0.
 
 The core is drawn by layout/ota4.tcl with Magic's own sky130 device generators and explicit
 wires (doc/ota4_layout.png, doc/layout.md). From left to right it places the trim array,
-stage 1, stages 2 and 3 with Rz, Cz, MN and its floor, stage 4 with the pins, and Cm's six MIM units,
+stage 1, stages 2 and 3 with Rz, Cz and C3, stage 4 with the pins, and Cm's six MIM units,
 whose top plates are o1 over out's m3 sheet. The input pair and its load are common-centroid
 with dummies and tap strips, inside a guard ring, and the output devices have double rings. Every port is labelled on metal in the top cell. The buffer's benches run on
 the extracted core, and the block benches that read device operating points run on a

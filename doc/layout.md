@@ -14,7 +14,7 @@ straps, the o1 run, Cm and the GDS write. It sources one script for each block:
 |---|---|
 | `layout/trim.tcl` | the N and P unit arrays, their m3 lanes and the six switch slices |
 | `layout/stage1.tcl` | the input pair, tail mirror and load rows, their rings and spines |
-| `layout/stage23.tcl` | the N and P rows of stages 2 and 3 with stage 4's floor devices, CZ, CF, Rz, and MN with its rings beside CF |
+| `layout/stage23.tcl` | the N and P rows of stages 2 and 3, CZ, C3, Rz, and MN with its rings beside C3 |
 | `layout/stage4.tcl` | the output device shape that MN and Mf share, Mf's rings, the out trunk and the vss, vdd and out pins |
 
 `make layout` writes the GDS under a temporary name and moves it to `build/layout/ota4.gds`
@@ -28,14 +28,14 @@ It then draws the two pictures in this folder.
 The picture is the drawn layout itself, written by `layout/png.py` during `make layout`.
 From left to right lie the trim array, stage 1, stages 2 and 3 with MN under the end of
 stage 3, stage 4 with the out trunk and the supply pins, and Cm. The core measures about
-400 um by 65 um.
+375 um by 65 um.
 
 | block | what is there |
 |---|---|
 | trim | N unit array (bottom), P unit array (top), the m3 lanes, then the six switch slices |
 | stage 1 | pair and tail rows in a p-tap ring, load rows in an n-tap ring, m3 spines on the right |
-| stages 2 and 3 | CZ, the N row and CF at the bottom, the net channel, the P row above, Rz along the top; the floor's MNC and MDL after MB, MNS and MCF after M3C, MPF after M3P |
-| MN | beside CF, in a p-tap ring inside an n-well ring tied to vdd |
+| stages 2 and 3 | CZ, the N row and C3 at the bottom, the net channel, the P row above, Rz along the top |
+| MN | beside C3, in a p-tap ring inside an n-well ring tied to vdd |
 | stage 4 | Mf in an n-tap ring inside a p-tap ring, the out trunk, the vss and vdd pins |
 | Cm | six 28.5 um MIM units in three columns and two rows |
 
@@ -106,11 +106,6 @@ the far end of the core) to the pin's centre.
 | trunk, MN band to out pin | m3 | 21.7 | 4 | 5.5 | 0.26 | 95 uA | 1 mA | 0.26 mV | |
 | trunk, out pin to Mf band | m3 | 20.7 | 4 | 5.2 | 0.24 | 95 uA | 1 mA | 0.24 mV | |
 
-The floor's branch (MPF, MDL, MNC, MNS) carries MPF's 2.1 uA, and MCF sources at most the
-excess of M3C's sink over M3P's pull-up during a rising edge, tens of microamps. Each of their
-terminals has one via1 and one via2 cut (0.29 and 0.48 mA) on a 0.3 um m2 or m3 wire, and
-MCF's drain rises on m3 straight to the P ring's vdd side, so none of them needs a strap.
-
 Every drain column of MN carries three via1 cuts and two via2 cuts, so its middle column,
 which serves two fingers and so 0.5 mA of the peak, has 0.87 mA of via1 and 0.96 mA of via2
 capacity. Mf's columns carry thirteen and eleven. At the 1.2 mA that the output stage is
@@ -129,24 +124,18 @@ so the difference between the two columns is what the drawing adds.
 
 | corner | gm_range, sch (dB) | gm_range, ext (dB) | pm_12n, sch (deg) | pm_12n, ext (deg) | loc_gm, sch (dB) | loc_gm, ext (dB) | loc_pm, sch (deg) | loc_pm, ext (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 16.51 | 12.64 | 65.5 | 64.4 | 14.48 | 13.89 | 39.3 | 36.6 |
-| ss_cold | 17.99 | 13.97 | 71.3 | 71.0 | 11.13 | 10.39 | 46.7 | 44.7 |
-| ss_hot | 18.89 | 14.60 | 66.3 | 65.7 | 13.28 | 12.67 | 44.1 | 41.7 |
-| ff_cold | 14.61 | 11.19 | 65.3 | 65.6 | 15.23 | 14.60 | 35.2 | 31.2 |
-| ff_hot | 16.50 | 12.59 | 56.4 | 54.8 | 17.90 | 17.41 | 35.9 | 32.8 |
+| tt | 17.15 | 13.12 | 65.7 | 64.0 | 13.78 | 12.36 | 40.2 | 41.7 |
+| ss_cold | 18.41 | 14.47 | 71.4 | 70.7 | 10.70 | 9.06 | 46.9 | 47.7 |
+| ss_hot | 19.17 | 15.09 | 66.5 | 65.7 | 12.87 | 11.39 | 44.6 | 45.6 |
+| ff_cold | 15.59 | 11.69 | 65.7 | 63.1 | 14.21 | 12.80 | 36.4 | 38.1 |
+| ff_hot | 16.83 | 12.94 | 58.2 | 55.9 | 16.93 | 15.72 | 36.5 | 38.4 |
 
 The limits are 10 dB for gm_range, 45 deg for pm_12n, 6 dB for loc_gm and 30 deg for loc_pm.
-The table is from runs with stage 4's floor on MN drawn and C3 removed. The drawing costs
-about 4 dB of gain margin at 12 nF and 0.6 to 4 deg of the local loop's phase margin. The
-closest rows are gm_range at ff_cold, 1.19 dB above its limit, and loc_pm at ff_cold, 1.2 deg
-above its limit, both short of the 2 dB and 3 deg aimed for. Before the floor they read
-11.69 dB and 38.1 deg. Deleting single capacitors from the extracted ff_cold loopl deck at
-400 pF shows where the local loop's phase went: the clamp node's 2.5 fF to ibr alone costs
-3.2 deg (34.4 deg without it), all capacitance on the floor's three nodes 4.6 deg.
+The drawing costs about 4 dB of gain margin at 12 nF and 1.5 dB of the local loop's gain
+margin at every corner. The closest row is gm_range at ff_cold, 1.69 dB above its limit, short
+of the 2 dB aimed for.
 
-The tables below were made before the floor, with C3 in place.
-
-Before the floor, almost all of the loss at 12 nF came from one node, o3, the small gate node of MN. The extraction
+Almost all of that loss comes from one node, o3, the small gate node of MN. The extraction
 puts 9.7 fF of wire and fringe capacitance on it, against 2.6 fF for C3 itself. The ff_cold
 loop deck at 12 nF and 1.1 V (the extracted run's own run.sp and cells.spice, rerun by hand
 with its .spiceinit) gives 15.68 dB with only o3's five capacitors deleted, against 15.59 dB

@@ -52,4 +52,5 @@ only at the trim's dump nodes (xt_nn, xt_np), which code 0 leaves held by gmin a
 and ff_hot measured normally (loc_pm 30.6 and 32.5 deg, gm_range 11.10 and 12.62 dB).
 
 Not adopted: no variant brings the 10 mV step under 30 %, and the drawn push made the loop
-bench's operating point depend on gmin. The floor of design notes item 25 stands without it.
+bench's operating point depend on gmin. The floor of design notes item 25, on which all three
+attempts were built, was itself withdrawn later.
