@@ -591,14 +591,16 @@ def simulate_model(parameters, folder):
 
 
 def simulate_bigstep(parameters, folder):
-    """Runs model/tb_bigstep.sv in Icarus with the parameters; returns the figures of the
-    bigstep_model.dat that it writes."""
+    """Runs model/tb_bigstep.sv in Icarus with the parameters; returns the bigstep_model.dat
+    that it writes."""
     wave = Path(folder) / "bigstep_model.dat"
     if wave.exists():
         wave.unlink()
     icarus("tb_bigstep", os.environ.get("MODEL_BIGSTEP_SOURCES", BIGSTEP_SOURCES), parameters,
            folder)
-    return large_step(wave)
+    if not wave.exists():
+        raise BenchError(f"the model's large-step testbench wrote no {wave}")
+    return wave
 
 
 # ---- Simulations ---------------------------------------------------------------------------
@@ -711,11 +713,19 @@ def bench():
     currents = output_stage(step_tr, spice_number(MODEL_LOAD))
     schedule = {"V_LOW": step_tr["low"], "V_HIGH": step_tr["high"], "T_RISE": step_tr["t_rise"],
                 "T_FALL": step_tr["t_fall"], "T_STOP": step_tr["t_stop"]}
-    step_model = simulate_bigstep({**parameters, **currents, **schedule}, run)
-    ts_error = error_pct(step_model["ts_big_us"], step_tr["ts_big_us"], "settling time")
+    wave = simulate_bigstep({**parameters, **currents, **schedule}, run)
     report.append("output stage: " + " ".join(f"{k}={v:.6g}" for k, v in currents.items())
                   + f"; Mf's law off the rising edge by {step_tr['source_fit_mv']:.3g} mV rms")
+    # A model whose own step cannot be judged (never at rest, say) prints no large-step
+    # figures of its own, so that row has no value, while the small-signal rows stand.
+    try:
+        step_model = large_step(wave)
+    except BenchError as problem:
+        print(f"note: the model's large step is not judged: {problem}", file=sys.stderr)
+        step_model = None
     for label, step in (("transistors", step_tr), ("model", step_model)):
+        if step is None:
+            continue
         report.append(f"bigstep, {label}: rise {step['sr_rise_vus']:.4g} V/us (peak "
                       f"{step['sr_peak_vus']:.4g}), {step['overshoot_mv']:.4g} mV over at "
                       f"{step['t_peak_us']:.4g} us, settled in {step['ts_rise_us']:.4g} us; fall "
@@ -733,15 +743,20 @@ def bench():
             figures[f"fo_{load_label(cload)}_khz"] = fits[cload]["fo_hz"] / 1e3
     figures.update({
         "sr_rise_vus": step_tr["sr_rise_vus"], "sr_fall_vus": step_tr["sr_fall_vus"],
-        "sr_rise_model_vus": step_model["sr_rise_vus"],
-        "sr_fall_model_vus": step_model["sr_fall_vus"],
-        "ts_big_us": step_tr["ts_big_us"], "ts_big_model_us": step_model["ts_big_us"],
-        "ts_big_err_pct": ts_error,
-        "overshoot_mv": step_tr["overshoot_mv"], "overshoot_model_mv": step_model["overshoot_mv"],
-        "t_peak_us": step_tr["t_peak_us"], "t_peak_model_us": step_model["t_peak_us"],
-        "wind_vus": step_tr["wind_vus"], "source_rest_ma": currents["SOURCE_REST_MA"],
-        "overdrive_mv": step_tr["overdrive_mv"],
+        "ts_big_us": step_tr["ts_big_us"], "overshoot_mv": step_tr["overshoot_mv"],
+        "t_peak_us": step_tr["t_peak_us"], "wind_vus": step_tr["wind_vus"],
+        "source_rest_ma": currents["SOURCE_REST_MA"], "overdrive_mv": step_tr["overdrive_mv"],
     })
+    if step_model is not None:
+        figures.update({
+            "sr_rise_model_vus": step_model["sr_rise_vus"],
+            "sr_fall_model_vus": step_model["sr_fall_vus"],
+            "ts_big_model_us": step_model["ts_big_us"],
+            "ts_big_err_pct": error_pct(step_model["ts_big_us"], step_tr["ts_big_us"],
+                                        "settling time"),
+            "overshoot_model_mv": step_model["overshoot_mv"],
+            "t_peak_model_us": step_model["t_peak_us"],
+        })
     return figures
 
 

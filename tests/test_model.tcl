@@ -522,7 +522,8 @@ check bench_step_law_winds {[string is double -strict $got] && $got > 20} "overs
 set env(FAKE_BIGSTEP) $step_file
 set env(MODEL_BIGSTEP_SOURCES) $step_standin
 
-# A model testbench that writes no step, or a cut one
+# A model testbench that writes no step fails the bench; a cut one leaves the model's
+# large-step figures out, and the small-signal ones stand
 set path [file join [tmpdir] tb_no_step.sv]
 spit $path [string map {bigstep_model.dat elsewhere.dat} [slurp $step_standin]]
 set env(MODEL_BIGSTEP_SOURCES) $path
@@ -530,7 +531,12 @@ check_fails bench_step_model_missing { bench_ok }
 set path [file join [tmpdir] tb_cut_step.sv]
 spit $path [string map {{T_STOP * (1.0 + 1e-12)} {0.6 * T_STOP}} [slurp $step_standin]]
 set env(MODEL_BIGSTEP_SOURCES) $path
-check_fails bench_step_model_truncated { bench_ok }
+set r [bench]
+check bench_step_model_truncated_rc {[dict get $r rc] == 0} [dict get $r err]
+check bench_step_model_truncated_none {[figure $r ts_big_err_pct] eq "none"} \
+    "ts_big_err_pct = [figure $r ts_big_err_pct], expected none"
+check bench_step_model_truncated_pm {[figure $r pm_model_deg] ne "none"} "no pm_model_deg"
+check bench_step_model_truncated_note {[string match "*not judged*" [dict get $r err]]} [dict get $r err]
 set env(MODEL_BIGSTEP_SOURCES) $step_standin
 
 # Failed simulations, missing or cut data, no header
