@@ -84,8 +84,8 @@ H(s) fitted to the extracted core at that corner, and the model simulated in Ica
    * - R11
      - CI time.
      - the CI log and the run folders (table below)
-     - .ci/run on a clean clone: green, make test in 1172 s on 8 cores (the refbuf spec check
-       1085 s), within the 25 minutes at five corners (table below).
+     - .ci/run on a clean clone: green, make test in 1165 s on 8 cores (the refbuf spec check
+       998 s), within the 25 minutes at five corners (table below).
    * - Case 1
      - The f_o and w3 budgets contradict each other: the local loop's crossing moves about
        30 times over the load range.
@@ -324,9 +324,9 @@ CI times
 --------
 
 The last clean-clone run of ``.ci/run`` (CI=true, an empty HOME, ../shared beside the clone)
-on this machine (8 cores, 2026-12-25, five corners) took 1172 s for ``make test``: the
-netlists, the layout, the script tests and the model's Icarus bench about 40 s,
-signoff/ota4.toml about 25 s, the refbuf spec check 1085 s and its two planted faults 20 s.
+on this machine (8 cores, 2026-12-25, five corners) took 1165 s for ``make test``: the
+netlists, the layout, the script tests and the model's Icarus bench about 110 s,
+signoff/ota4.toml about 25 s, the refbuf spec check 998 s and its two planted faults 32 s.
 Per bench, from the run folders that signoff left in build/signoff/refbuf/spec (a run's
 seconds are its last file's time less its first file's time; the span is the first start to
 the last end):
@@ -340,46 +340,50 @@ the last end):
      - span (s)
    * - trim
      - 150
-     - 3635
-     - 1031
+     - 2838
+     - 955
    * - powerup
      - 20
-     - 1924
-     - 334
+     - 1518
+     - 251
    * - offset
      - 150
-     - 819
-     - 667
+     - 841
+     - 669
    * - trimdac
      - 34
-     - 801
-     - 966
+     - 784
+     - 906
+   * - stepsweep
+     - 20
+     - 647
+     - 115
    * - powerfast
      - 20
-     - 664
-     - 131
+     - 637
+     - 117
    * - bigstep
      - 10
-     - 330
-     - 76
+     - 268
+     - 68
    * - settle
      - 20
-     - 140
-     - 22
+     - 123
+     - 20
    * - loop
      - 40
-     - 122
-     - 350
+     - 94
+     - 286
    * - model
      - 5
-     - 40
-     - 25
+     - 70
+     - 36
    * - chain, floor, iq, psrr, bias, stage1, loopl
      - 72
-     - 100
-     - 11
+     - 78
+     - 7
 
-The trim bench is the longest span: 150 samples (30 at each corner) of about 24 s, each a
+The trim bench is the longest span: 150 samples (30 at each corner) of about 19 s, each a
 search on operating points and one confirming transient through the three levels. With three
 confirming transients (one a level, about 30 s a sample) the same run took 1860 s.
 

@@ -54,7 +54,7 @@ table for these figures.
 
 This section is written by `make results` (scripts/results.tcl) from the sign-off reports
 `build/signoff/refbuf/report.json` and `build/signoff/ota4/report.json`, made by signoff 1.6c on
-commit 3dff197 (finished by 2026-12-25 04:48 UTC). Every corner column holds the worst figure of
+commit c09cc75 (finished by 2026-12-25 08:52 UTC). Every corner column holds the worst figure of
 the row at that corner over its loads, levels and samples. A row bounded on both sides, or only
 printed, gives its range there.
 
@@ -92,6 +92,9 @@ printed, gives its range there.
 | cl_peak | <= 3 dB | 0.5657 (ff_hot) | 0 | 0 | 0 | 0 | 0.5657 | met |
 | ab_floor | >= 10 uA | 82.94 (ff_hot) | 85.76 | 91.47 | 84.98 | 89.11 | 82.94 | met |
 | ab_floor_n | >= 10 uA | 2.604e-07 (ss_cold) | 0.0003077 (missed) | 2.604e-07 (missed) | 0.005222 (missed) | 2.513e-06 (missed) | 0.01639 (missed) | missed, pending, out of reach |
+| step_overshoot | <= 10 % | 72.26 (ff_cold) | 71.66 (missed) | 68.56 (missed) | 69.65 (missed) | 72.26 (missed) | 71.09 (missed) | missed, pending, out of reach |
+| step_settle | <= 8 us | 4.965 (ss_hot) | 4.218 | 4.005 | 4.965 | 3.405 | 4.284 | met |
+| model_big | <= 20 % | 9.734 (ss_hot) | 4.416 | 9.491 | 9.734 | 4.589 | 7.222 | met |
 | model_pm | >= 45 deg | 58.45 (ff_hot) | 66.23 | 72.7 | 67.93 | 65.27 | 58.45 | met |
 | iref_headroom | >= 0.35 V | 0.7048 (ss_cold) | 0.9542 | 0.7048 | 0.7656 | 1.135 | 0.8445 | met |
 | bias_margin | >= 0.15 V | 0.1885 (ff_hot) | 0.2108 | 0.1965 | 0.2012 | 0.2095 | 0.1885 | met |
