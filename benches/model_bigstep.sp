@@ -4,7 +4,7 @@
 .include fixture.sp
 .include ../spice/refbuf.spice
 
-* 15 us a level. The slow edge settles within 6 us at every corner, and the final value of a
+* 15 us a level. The slower edge settles within 7.4 us at every corner (model bench), and the final value of a
 * level is read over its last 5 us, as scripts/ripple.tcl reads it.
 .param t1 = 2u
 .param t2 = 17u
